@@ -1,0 +1,28 @@
+# Olidec
+
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all install rtl unit chain test clean
+
+all: chain
+
+install:
+	bash .ci/install
+
+rtl: build/rtl/olidec_reg.vvp
+
+build/rtl/olidec_reg.vvp: rtl/olidec_reg.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $<
+
+unit: install
+	tclsh tests/run.tcl
+
+chain: install rtl
+	signoff sim signoff/olidec.toml chain_tt --corner tt
+
+test: unit rtl
+	for config in $(SIGNOFF_CONFIGS); do signoff run -j 8 $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,26 @@
+* Olidec bench fixture
+* The deck gives the source avdd_source and the parameters vdd and dvdd.
+
+* supplies
+RAVDD avdd_source AVDD 0.5
+VDVDD DVDD 0 dc {dvdd}
+
+* reference current
+* The codec makes IREF as a bandgap voltage across an rppd, copied with 1 GOhm to AVDD.
+VBANDGAP bandgap 0 dc 1.2
+XRREF bandgap reference_sense 0 rppd w=1u l=466.8u b=0
+VREFSENSE reference_sense 0 dc 0
+FREF AVDD IREF VREFSENSE 1
+RREF AVDD IREF 1G
+
+* common-mode reference
+VVOCM vocm_source 0 dc 1.65
+RVOCM vocm_source VOCM 1k
+
+* next stage input, 2 pF per pin
+XCLOADP OUTP 0 cap_cmim w=36.5u l=36.5u
+XCLOADN OUTN 0 cap_cmim w=36.5u l=36.5u
+
+* macro
+XDUT AVDD 0 DVDD IREF VOCM OUTP OUTN SIGN K1 K2 K4 K8 K16 K32 K64 Q0 Q1 Q2 Q3 LEAD HALF
++ GT0 GT1 GT2 GT3 GT4 OT0 OT1 OT2 OT3 OT4 olidec_dac

@@ -1,0 +1,61 @@
+// Olidec input register
+
+`timescale 1ns / 1ps
+
+module olidec_reg (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       load,
+    input  logic [7:0] pcm,
+    input  logic [4:0] gain_trim_in,
+    input  logic [4:0] offset_trim_in,
+    output logic       sign,
+    output logic [6:0] weight,
+    output logic [3:0] step,
+    output logic       lead,
+    output logic       half,
+    output logic [4:0] gain_trim,
+    output logic [4:0] offset_trim
+);
+
+    // Undo the even-bit inversion of the line code
+    logic [7:0] decoded;
+    assign decoded = pcm ^ 8'h55;
+
+    logic [2:0] chord;
+    assign chord = decoded[6:4];
+
+    // Map a chord to its one-hot weight (chords 0 and 1 share weight 1)
+    function automatic logic [6:0] chord_weight(input logic [2:0] c);
+        logic [6:0] w;
+        w = 7'b0;
+        if (c == 3'd0) w[0] = 1'b1;
+        else w[c - 3'd1] = 1'b1;
+        return w;
+    endfunction
+
+    // Register every output, so that all switches move on one edge.
+    // Reset gives the smallest positive level (word 0xD5).
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sign        <= 1'b1;
+            weight      <= 7'b0000001;
+            step        <= 4'd0;
+            lead        <= 1'b0;
+            half        <= 1'b1;
+            gain_trim   <= 5'd0;
+            offset_trim <= 5'd0;
+        end else begin
+            half        <= 1'b1;
+            gain_trim   <= gain_trim_in;
+            offset_trim <= offset_trim_in;
+            if (load) begin
+                sign   <= decoded[7];
+                weight <= chord_weight(chord);
+                step   <= decoded[3:0];
+                lead   <= (chord != 3'd0);
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,89 @@
+# A-law levels
+
+namespace eval alaw {
+    # One unit is 1/4096 of the 1.0 V full scale
+    variable unit_volts [expr {1.0 / 4096}]
+}
+
+# Split a word on the line into sign, chord and step
+proc alaw::decode {word} {
+    if {![string is integer -strict $word] || $word < 0 || $word > 255} {
+        error "alaw: '$word' is not an 8-bit word"
+    }
+    set decoded [expr {$word ^ 0x55}]
+    return [list [expr {($decoded >> 7) & 1}] [expr {($decoded >> 4) & 7}] [expr {$decoded & 15}]]
+}
+
+# Build the word on the line from sign, chord and step
+proc alaw::encode {sign chord step} {
+    return [expr {(($sign << 7) | ($chord << 4) | $step) ^ 0x55}]
+}
+
+# Give the step code n of the step DAC
+proc alaw::step_code {chord step} {
+    return [expr {$chord == 0 ? 2 * $step + 1 : 2 * $step + 33}]
+}
+
+# Give the chord weight k of the chord source
+proc alaw::weight {chord} {
+    return [expr {$chord <= 1 ? 1 : 1 << ($chord - 1)}]
+}
+
+# Give the signed level of a word in units
+proc alaw::units {word} {
+    lassign [decode $word] sign chord step
+    set magnitude [expr {[step_code $chord $step] * [weight $chord]}]
+    return [expr {$sign ? $magnitude : -$magnitude}]
+}
+
+# Give the ideal differential output of a word in volts
+proc alaw::volts {word} {
+    variable unit_volts
+    return [expr {[units $word] * $unit_volts}]
+}
+
+# List the 32 chord endpoints, positive sign first
+proc alaw::endpoints {} {
+    set words {}
+    foreach sign {1 0} {
+        for {set chord 0} {$chord < 8} {incr chord} {
+            foreach step {0 15} {
+                lappend words [encode $sign $chord $step]
+            }
+        }
+    }
+    return $words
+}
+
+# List the words of one sign in rising magnitude
+proc alaw::magnitudes {sign} {
+    set words {}
+    for {set chord 0} {$chord < 8} {incr chord} {
+        for {set step 0} {$step < 16} {incr step} {
+            lappend words [encode $sign $chord $step]
+        }
+    }
+    return $words
+}
+
+# Key readings by word number, so that 0xD5 and 213 are one word
+proc alaw::by_word {readings} {
+    if {[catch {dict size $readings}]} {
+        error "alaw: the readings are not a list of word and volts pairs"
+    }
+    set result {}
+    dict for {word volts} $readings {
+        lassign [decode $word]
+        set key [expr {$word + 0}]
+        if {[dict exists $result $key]} {
+            error "alaw: word [format 0x%02X $key] is read twice"
+        }
+        dict set result $key $volts
+    }
+    return $result
+}
+
+# The smallest and the largest word of each sign, which the trim reads
+proc alaw::trim_words {} {
+    return [list [encode 1 0 0] [encode 0 0 0] [encode 1 7 15] [encode 0 7 15]]
+}

@@ -1,0 +1,109 @@
+# Chord source netlist
+
+set resistor_length 40u
+set unit "w=10u l=2u ng=2"
+set lines {}
+
+proc emit {text} {
+    lappend ::lines $text
+}
+
+# Write the header
+emit "* Chord source"
+emit "* Typed out by spice/chord_source.tcl; change the script, not this file."
+emit ".subckt chord_source AVDD AVSS IREF K1 K1B K2 K2B K4 K4B K8 K8B K16 K16B K32 K32B K64 K64B GT0 GT0B GT1 GT1B GT2 GT2B GT3 GT3B GT4 GT4B TAIL RET IBOUT"
+
+# Add the input reference
+emit ""
+emit "* Input reference"
+emit "* Each reference stack passes its current through a resistor from the cascode"
+emit "* gate down to the mirror gate, which sets the mirror drain near 0.2 V."
+emit "XRIN IREF in_gate AVSS rppd w=0.5u l=$resistor_length b=0 \$ 20 kOhm, mirror drain near 0.2 V"
+emit "XMIN in_drain in_gate AVSS AVSS sg13_hv_nmos w=100u l=2u ng=20 \$ 10 uA, moderate inversion"
+emit "XCIN in_gate IREF in_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 \$ wide cascode for low saturation voltage"
+
+# Add the output copy
+emit ""
+emit "* Constant copy out of IBOUT"
+emit "XMOUT out_drain in_gate AVSS AVSS sg13_hv_nmos w=100u l=2u ng=20 \$ 10 uA copy"
+emit "XCOUT IBOUT IREF out_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 \$ cascode"
+
+# Add the fixed part
+emit ""
+emit "* Fixed part of the trimmed reference, 8.72 uA"
+emit "XMFIX fix_drain in_gate AVSS AVSS sg13_hv_nmos w=87.2u l=2u ng=16 \$ 8.72 uA, gain at GT = -16"
+emit "XCFIX sum_cascode IREF fix_drain AVSS sg13_hv_nmos w=174.4u l=1u ng=16 \$ cascode"
+
+# Add the gain trim cells
+# Bit 4 adds its step on GT4B, which turns the two's complement code into offset binary.
+emit ""
+emit "* Gain trim cells of 0.08 uA steps, offset binary"
+foreach {bit weight on off} {0 1 GT0 GT0B 1 2 GT1 GT1B 2 4 GT2 GT2B 3 8 GT3 GT3B 4 16 GT4B GT4} {
+    set width [expr {0.8 * $weight}]
+    emit "XMTRIM$bit trim${bit}_drain in_gate AVSS AVSS sg13_hv_nmos w=[format %g $width]u l=2u \$ [format %g [expr {0.08 * $weight}]] uA step"
+    emit "XCTRIM$bit trim${bit}_steer IREF trim${bit}_drain AVSS sg13_hv_nmos w=[format %g [expr {2 * $width}]]u l=1u \$ cascode"
+    emit "XSTRIM${bit}ON sum_cascode $on trim${bit}_steer AVSS sg13_hv_nmos w=1u l=0.45u \$ adds the step when $on is high"
+    emit "XSTRIM${bit}OFF AVDD $off trim${bit}_steer AVSS sg13_hv_nmos w=1u l=0.45u \$ dumps the step otherwise"
+}
+
+# Add the sum diode
+emit ""
+emit "* Trimmed reference sum, PMOS diode"
+emit "XRSUM sum_gate sum_cascode AVSS rppd w=0.5u l=$resistor_length b=0 \$ sets the PMOS mirror drain near 0.2 V below AVDD"
+emit "XMSUM sum_source sum_gate AVDD AVDD sg13_hv_pmos w=80u l=2u ng=8 \$ 8.7 to 11.2 uA, moderate inversion"
+emit "XCSUM sum_gate sum_cascode sum_source AVDD sg13_hv_pmos w=80u l=1u ng=8 \$ cascode"
+
+# Add the sum copy
+emit ""
+emit "* Copy of the trimmed reference into the unit mirror"
+emit "XMCOPY copy_source sum_gate AVDD AVDD sg13_hv_pmos w=80u l=2u ng=8 \$ matches the sum diode"
+emit "XCCOPY unit_cascode sum_cascode copy_source AVDD sg13_hv_pmos w=80u l=1u ng=8 \$ cascode"
+
+# Add the unit reference
+emit ""
+emit "* Unit mirror reference, ten units of 1 uA"
+emit "XRUNIT unit_cascode unit_gate AVSS rppd w=0.5u l=$resistor_length b=0 \$ mirror drain near 0.2 V"
+for {set i 1} {$i <= 10} {incr i} {
+    emit "XMREF$i unit_drain unit_gate AVSS AVSS sg13_hv_nmos $unit \$ 1 uA unit, moderate inversion for headroom"
+}
+emit "XCREF unit_gate unit_cascode unit_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 \$ cascode, same density as branches"
+
+# Add the chord branches
+set branches {
+    TAIL TAIL {
+        "* Chord branches to the tail"
+        "* A branch that is not selected flows to AVDD, so the mirror never switches off."
+    }
+    RETURN RET {
+        "* Twin chord branches to the return"
+    }
+}
+foreach {label target header} $branches {
+    emit ""
+    foreach text $header {
+        emit $text
+    }
+    set prefix [string tolower $label]
+    foreach k {1 2 4 8 16 32 64} {
+        set drain ${prefix}${k}_drain
+        set steer ${prefix}${k}_steer
+        for {set i 1} {$i <= $k} {incr i} {
+            emit "XM$label${k}_$i $drain unit_gate AVSS AVSS sg13_hv_nmos $unit \$ 1 uA unit"
+        }
+        emit "XC$label$k $steer unit_cascode $drain AVSS sg13_hv_nmos w=[expr {20 * $k}]u l=1u ng=[expr {2 * $k}] \$ cascode, 20u per unit"
+        set fingers [expr {max(1, $k / 8)}]
+        emit "XS$label${k}ON $target K$k $steer AVSS sg13_hv_nmos w=${k}u l=0.45u ng=$fingers \$ selects k = $k"
+        emit "XS$label${k}OFF AVDD K${k}B $steer AVSS sg13_hv_nmos w=${k}u l=0.45u ng=$fingers \$ dumps k = $k"
+    }
+}
+
+# Close the subcircuit
+emit ""
+emit ".ends chord_source"
+
+# Write the netlist
+set path [file join [file dirname [file normalize [info script]]] chord_source.spice]
+set channel [open $path w]
+puts $channel [join $lines \n]
+close $channel
+puts "chord_source.tcl: wrote [llength $lines] lines to $path"

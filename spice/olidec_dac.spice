@@ -1,0 +1,56 @@
+* Olidec analog top
+
+.subckt olidec_dac AVDD AVSS DVDD IREF VOCM OUTP OUTN SIGN K1 K2 K4 K8 K16 K32 K64 Q0 Q1 Q2 Q3 LEAD HALF
++ GT0 GT1 GT2 GT3 GT4 OT0 OT1 OT2 OT3 OT4
+
+* level shifters, one for each decoded line
+XLSSIGN DVDD AVDD AVSS SIGN S SB level_shifter
+XLSK1 DVDD AVDD AVSS K1 K1_H K1_L level_shifter
+XLSK2 DVDD AVDD AVSS K2 K2_H K2_L level_shifter
+XLSK4 DVDD AVDD AVSS K4 K4_H K4_L level_shifter
+XLSK8 DVDD AVDD AVSS K8 K8_H K8_L level_shifter
+XLSK16 DVDD AVDD AVSS K16 K16_H K16_L level_shifter
+XLSK32 DVDD AVDD AVSS K32 K32_H K32_L level_shifter
+XLSK64 DVDD AVDD AVSS K64 K64_H K64_L level_shifter
+XLSQ0 DVDD AVDD AVSS Q0 Q0_H Q0_L level_shifter
+XLSQ1 DVDD AVDD AVSS Q1 Q1_H Q1_L level_shifter
+XLSQ2 DVDD AVDD AVSS Q2 Q2_H Q2_L level_shifter
+XLSQ3 DVDD AVDD AVSS Q3 Q3_H Q3_L level_shifter
+XLSLEAD DVDD AVDD AVSS LEAD LEAD_H LEAD_L level_shifter
+XLSHALF DVDD AVDD AVSS HALF HALF_H HALF_L level_shifter
+XLSGT0 DVDD AVDD AVSS GT0 GT0_H GT0_L level_shifter
+XLSGT1 DVDD AVDD AVSS GT1 GT1_H GT1_L level_shifter
+XLSGT2 DVDD AVDD AVSS GT2 GT2_H GT2_L level_shifter
+XLSGT3 DVDD AVDD AVSS GT3 GT3_H GT3_L level_shifter
+XLSGT4 DVDD AVDD AVSS GT4 GT4_H GT4_L level_shifter
+XLSOT0 DVDD AVDD AVSS OT0 OT0_H OT0_L level_shifter
+XLSOT1 DVDD AVDD AVSS OT1 OT1_H OT1_L level_shifter
+XLSOT2 DVDD AVDD AVSS OT2 OT2_H OT2_L level_shifter
+XLSOT3 DVDD AVDD AVSS OT3 OT3_H OT3_L level_shifter
+XLSOT4 DVDD AVDD AVSS OT4 OT4_H OT4_L level_shifter
+
+* bias distribution
+XBIAS AVDD AVSS IBIN ISTEP IQUAD IOTA bias
+
+* chord source
+XCHORD AVDD AVSS IREF K1_H K1_L K2_H K2_L K4_H K4_L K8_H K8_L K16_H K16_L K32_H K32_L K64_H K64_L
++ GT0_H GT0_L GT1_H GT1_L GT2_H GT2_L GT3_H GT3_L GT4_H GT4_L TAIL RET IBIN chord_source
+
+* drawn core
+XCORE AVDD AVSS ISTEP IQUAD TAIL RET SP SN HALF_H HALF_L Q0_H Q0_L Q1_H Q1_L Q2_H Q2_L Q3_H Q3_L
++ LEAD_H LEAD_L S SB olidec_core
+
+* I/V converter
+XIV AVDD AVSS SP SN OUTP OUTN VOCM IOTA OT0_H OT0_L OT1_H OT1_L OT2_H OT2_L OT3_H OT3_L OT4_H OT4_L
++ iv_converter
+
+* estimated wire loads between blocks
+XWTAIL TAIL AVSS cparasitic c=60f
+XWRET RET AVSS cparasitic c=40f
+XWSP SP AVSS cparasitic c=50f
+XWSN SN AVSS cparasitic c=50f
+XWOUTP OUTP AVSS cparasitic c=40f
+XWOUTN OUTN AVSS cparasitic c=40f
+XWS S AVSS cparasitic c=20f
+XWSB SB AVSS cparasitic c=20f
+.ends olidec_dac
