@@ -26,8 +26,8 @@ switch -- $mode {
         set share 0.03
         set floor 0.001
         set slot_clocks 8
-        set start 2e-6
-        set supply "dc $avdd"
+        set start 20e-6
+        set supply "pwl(0 0 5u $avdd)"
     }
     short {
         set words {}
@@ -53,7 +53,6 @@ set deck "* Olidec chain, $mode sequence\n[bench::preamble]\n"
 append deck [bench::fixture $avdd $dvdd $supply]
 append deck [bench::register $words $slot_clocks $start $dvdd]
 append deck ".option method = gear reltol = 1e-4\n"
-append deck ".tran 2n [format %.4g $stop]\n"
 set slot 0
 foreach word $words {
     set until [expr {[bench::load_time [expr {$slot + 1}] $slot_clocks $start] - 20e-9}]
@@ -61,7 +60,7 @@ foreach word $words {
     incr slot
 }
 append deck [bench::vce_measures 0 $stop]
-append deck ".control\nset num_threads=1\nrun\n.endc\n.end\n"
+append deck ".control\nset num_threads=1\ntran 50n [format %.6g $stop] 0 100n uic\n.endc\n.end\n"
 
 # Run it and judge each word against its companded level
 set values [bench::values [bench::run chain_$mode $deck 40]]

@@ -1,7 +1,7 @@
 * Olidec settling after a full-scale sign reversal
 
 .param vdd=3.3 dvdd=1.2
-VAVDD avdd_source 0 dc {vdd}
+VAVDD avdd_source 0 pwl(0 0 5u {vdd})
 .include fixture.inc
 .include ../spice/olidec_core.spice
 .include ../spice/olidec_dac.spice
@@ -23,11 +23,10 @@ VPCM0 pcm0 0 dc 0
 .include register.inc
 
 .option method=gear reltol=1e-4
-.tran 2n 40u
 
 .control
 set num_threads=1
-run
+tran 5n 40u 0 20n uic
 let vod = v(outp) - v(outn)
 
 * Find the load edges, the first rising clock edges after the word changes

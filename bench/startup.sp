@@ -22,12 +22,13 @@ VPCM0 pcm0 0 dc 0
 
 * AVDD reaches 90% at 9 us, so the output is judged at 29 us against its level at 60 us
 .option method=gear reltol=1e-4
-.tran 5n 60u
-.meas tran vod_29us avg par('v(outp) - v(outn)') from=28.9u to=29u
-.meas tran vod_final avg par('v(outp) - v(outn)') from=59u to=60u
-.meas tran startup_error_mv param='abs(vod_29us - vod_final) * 1000'
 .control
 set num_threads=1
-run
+tran 20n 60u 0 50n uic
+let vod = v(outp) - v(outn)
+meas tran vod_29us avg vod from=28.9u to=29u
+meas tran vod_final avg vod from=59u to=60u
+let startup_error_mv = abs(vod_29us - vod_final) * 1000
+print startup_error_mv
 .endc
 .end

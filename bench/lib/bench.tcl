@@ -65,25 +65,6 @@ proc bench::lines {word {gain_code 0} {offset_code 0}} {
     return $result
 }
 
-# Give static sources for the decoded lines, set for a word and trim codes
-proc bench::static_inputs {word {gain_code 0} {offset_code 0}} {
-    variable root
-    set text ".include \"[file join $root bench static_lines.inc]\"\n.param"
-    dict for {line level} [lines $word $gain_code $offset_code] {
-        append text " l_[string tolower $line]=$level"
-    }
-    return "$text\n"
-}
-
-# Give the alter commands that set the decoded lines for a word
-proc bench::alter_inputs {word dvdd {gain_code 0} {offset_code 0}} {
-    set text ""
-    dict for {line level} [lines $word $gain_code $offset_code] {
-        append text "alter vin_[string tolower $line] dc = [expr {$level * $dvdd}]\n"
-    }
-    return $text
-}
-
 # Run a deck in the run folder and give its log, stopping on any ngspice error
 proc bench::run {name deck {minutes 20}} {
     set folder [setting SIGNOFF_DIR]
@@ -110,10 +91,11 @@ proc bench::run {name deck {minutes 20}} {
 }
 
 # Give the values printed as 'name = number', each name once
+# A measure adds its window or time after the number.
 proc bench::values {log} {
     set result {}
     foreach line [split $log \n] {
-        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> name value]} {
+        if {[regexp {^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s+(at|from|with)=.*)?\s*$} $line -> name value]} {
             dict set result [string tolower $name] $value
         }
     }
@@ -134,24 +116,95 @@ proc bench::figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Give the differential output of each word from operating points, as a dict of word and volts
-# Every point runs at the given supply and temperature with fixed trim codes.
-proc bench::sweep {name words avdd temp {gain_code 0} {offset_code 0}} {
+# Give DC sources for the decoded lines of one word
+proc bench::static_lines {word {gain_code 0} {offset_code 0}} {
     set dvdd [setting SIGNOFF_DVDD]
-    set deck "* Olidec $name\n[preamble]\n[fixture $avdd $dvdd]\n"
-    append deck [static_inputs [lindex $words 0] $gain_code $offset_code]
-    append deck ".control\nset num_threads=1\noption temp=$temp\n"
-    foreach word $words {
-        append deck [alter_inputs $word $dvdd $gain_code $offset_code]
-        append deck "op\nlet vod_$word = v(outp) - v(outn)\nprint vod_$word\n"
+    set text "* decoded lines\n"
+    dict for {line level} [lines $word $gain_code $offset_code] {
+        append text "VIN_$line in_$line 0 dc [expr {$level * $dvdd}]\nRIN_$line in_$line $line 2k\n"
     }
-    append deck ".endc\n.end\n"
-    set values [values [run $name $deck]]
-    set result {}
+    return $text
+}
+
+# Give a deck that powers the macro up and steps through the words, one slot each
+# A full operating point of the chain does not converge in ngspice (gmin and source stepping
+# fail, and the transient fallback meets NaN in the HBTs' self-heating), so the macro is powered
+# up from zero in a transient and then steps through the words. Each probe is a name and an
+# expression, averaged over the end of every word's slot as NAME_WORD.
+proc bench::stepped_deck {name words avdd temp {gain_code 0} {offset_code 0} {probes {}} {after ""} {slot 1.2e-6}} {
+    set dvdd [setting SIGNOFF_DVDD]
+    set start 20e-6
+    set edge 200e-12
+    set stop [expr {$start + [llength $words] * $slot}]
+
+    # Build one PWL source for each decoded line
+    set levels {}
     foreach word $words {
-        dict set result $word [value $values vod_$word]
+        dict for {line level} [lines $word $gain_code $offset_code] {
+            dict lappend levels $line $level
+        }
+    }
+    set deck "* Olidec $name\n[preamble]\n[fixture $avdd $dvdd "pwl(0 0 5u $avdd)"]\n* decoded lines\n"
+    dict for {line sequence} $levels {
+        set level [lindex $sequence 0]
+        set points [list 0 [expr {$level * $dvdd}]]
+        set time $start
+        foreach next [lrange $sequence 1 end] {
+            set time [expr {$time + $slot}]
+            if {$next != $level} {
+                lappend points [format %.9g $time] [expr {$level * $dvdd}] \
+                    [format %.9g [expr {$time + $edge}]] [expr {$next * $dvdd}]
+                set level $next
+            }
+        }
+        append deck "VIN_$line in_$line 0 pwl([join $points { }])\nRIN_$line in_$line $line 2k\n"
+    }
+
+    # Start the run from the control block alone, since ngspice -b would run a .tran line twice
+    append deck ".option method = gear\n"
+    append deck ".control\nset num_threads=1\noption temp=$temp\ntran 50n [format %.9g $stop] 0 100n uic\n"
+
+    # Measure each word over the end of its slot
+    # The probes are vectors, since ngspice allows only 99 par() expressions in a deck.
+    set probes [linsert $probes 0 vod {v(outp) - v(outn)}]
+    foreach {probe expression} $probes {
+        append deck "let $probe = $expression\n"
+    }
+    set index 0
+    foreach word $words {
+        set until [expr {$start + ($index + 1) * $slot}]
+        foreach {probe expression} $probes {
+            append deck [format "meas tran %s_%d avg %s from = %.9g to = %.9g\n" \
+                $probe $word $probe [expr {$until - 0.2e-6}] $until]
+        }
+        incr index
+    }
+    append deck "$after\n.endc\n.end\n"
+    return $deck
+}
+
+# Give each probe of each word, as a dict of probe, word and value
+proc bench::stepped {name words avdd temp {gain_code 0} {offset_code 0} {probes {}} {slot 1.2e-6}} {
+    set values [values [run $name [stepped_deck $name $words $avdd $temp $gain_code $offset_code $probes "" $slot] 60]]
+    set result {}
+    foreach {probe expression} [linsert $probes 0 vod {}] {
+        foreach word $words {
+            dict set result $probe $word [value $values ${probe}_$word]
+        }
     }
     return $result
+}
+
+# Give the differential output of each word, as a dict of word and volts
+# Give the words in an order with small steps between neighbours, or a slot long enough
+# for the largest step to settle.
+proc bench::sweep {name words avdd temp {gain_code 0} {offset_code 0} {slot 1.2e-6}} {
+    return [dict get [stepped $name $words $avdd $temp $gain_code $offset_code {} $slot] vod]
+}
+
+# Sort words by their ideal level
+proc bench::by_level {words} {
+    return [lsort -command {apply {{a b} {expr {[alaw::units $a] - [alaw::units $b]}}}} $words]
 }
 
 # Give the register, its bridges and the clock, with PCM bits as PWL sources
@@ -203,11 +256,13 @@ proc bench::load_time {slot slot_clocks start} {
 }
 
 # Collector and emitter nets of every npn13G2 position in the quad
-variable hbt_positions {
-    diode_d1 xdut.xcore.d1 xdut.xcore.xquad.emitter
-    diode_d2 xdut.xcore.d2 xdut.xcore.xquad.emitter
-    pair_q3 xdut.xcore.xquad.collector_p xdut.tail
-    pair_q4 xdut.xcore.xquad.collector_n xdut.tail
+namespace eval bench {
+    variable hbt_positions {
+        diode_d1 xdut.xcore.d1 xdut.xcore.xquad.emitter
+        diode_d2 xdut.xcore.d2 xdut.xcore.xquad.emitter
+        pair_q3 xdut.xcore.xquad.collector_p xdut.tail
+        pair_q4 xdut.xcore.xquad.collector_n xdut.tail
+    }
 }
 
 # Give the measures of the largest VCE of each position over a window
