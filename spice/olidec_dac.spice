@@ -4,14 +4,18 @@
 + GT0 GT1 GT2 GT3 GT4 OT0 OT1 OT2 OT3 OT4
 
 * level shifters, one for each decoded line
+* The chord shifters run from a filtered rail. A chord switch that selects or dumps its
+* branch is a follower from its gate, so ripple on the gate reaches the unit mirror.
+XRRAIL AVDD SWITCH_RAIL AVSS rppd w=0.5u l=200u b=0 $ 100 kOhm, the shifters draw no static current
+XCRAIL SWITCH_RAIL AVSS cap_cmim w=100u l=100u $ 15 pF, pole near 100 kHz, 75 mV dip at a chord change
 XLSSIGN DVDD AVDD AVSS SIGN S SB level_shifter
-XLSK1 DVDD AVDD AVSS K1 K1_H K1_L level_shifter
-XLSK2 DVDD AVDD AVSS K2 K2_H K2_L level_shifter
-XLSK4 DVDD AVDD AVSS K4 K4_H K4_L level_shifter
-XLSK8 DVDD AVDD AVSS K8 K8_H K8_L level_shifter
-XLSK16 DVDD AVDD AVSS K16 K16_H K16_L level_shifter
-XLSK32 DVDD AVDD AVSS K32 K32_H K32_L level_shifter
-XLSK64 DVDD AVDD AVSS K64 K64_H K64_L level_shifter
+XLSK1 DVDD SWITCH_RAIL AVSS K1 K1_H K1_L level_shifter
+XLSK2 DVDD SWITCH_RAIL AVSS K2 K2_H K2_L level_shifter
+XLSK4 DVDD SWITCH_RAIL AVSS K4 K4_H K4_L level_shifter
+XLSK8 DVDD SWITCH_RAIL AVSS K8 K8_H K8_L level_shifter
+XLSK16 DVDD SWITCH_RAIL AVSS K16 K16_H K16_L level_shifter
+XLSK32 DVDD SWITCH_RAIL AVSS K32 K32_H K32_L level_shifter
+XLSK64 DVDD SWITCH_RAIL AVSS K64 K64_H K64_L level_shifter
 XLSQ0 DVDD AVDD AVSS Q0 Q0_H Q0_L level_shifter
 XLSQ1 DVDD AVDD AVSS Q1 Q1_H Q1_L level_shifter
 XLSQ2 DVDD AVDD AVSS Q2 Q2_H Q2_L level_shifter
