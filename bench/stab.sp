@@ -67,7 +67,7 @@ set num_threads=1
 option method=gear reltol=1e-4
 
 * Run the differential voltage injection.
-echo "stab_tb: differential voltage injection"
+echo "stab: differential voltage injection"
 alter VBRP ac = 0.5
 alter @VBRN[acphase] = 180
 alter VBRN ac = 0.5
@@ -75,7 +75,7 @@ ac dec 20 10 1g
 let tv_dm = -(v(OUTP) - v(OUTN)) / (v(feed_p) - v(feed_n))
 
 * Run the differential current injection.
-echo "stab_tb: differential current injection"
+echo "stab: differential current injection"
 alter VBRP ac = 0
 alter VBRN ac = 0
 alter IINJP ac = 0.5
@@ -86,7 +86,7 @@ let inet = -(i(VBRP) - i(VBRN))
 let ti_dm = -(inet - 1) / inet
 
 * Run the common-mode voltage injection.
-echo "stab_tb: common-mode voltage injection"
+echo "stab: common-mode voltage injection"
 alter IINJP ac = 0
 alter IINJN ac = 0
 alter VBRC ac = 1
@@ -94,7 +94,7 @@ ac dec 20 10 1g
 let tv_cm = -v(sense) / v(CMSENSE)
 
 * Run the common-mode current injection.
-echo "stab_tb: common-mode current injection"
+echo "stab: common-mode current injection"
 alter VBRC ac = 0
 alter IINJC ac = 1
 ac dec 20 10 1g
@@ -121,10 +121,10 @@ if ( ugf_dm > 0 ) & ( ugf_cm > 0 )
   let pm_cm_deg = 180 + ph_cm
   let ugf_dm_mhz = ugf_dm / 1e6
   let ugf_cm_mhz = ugf_cm / 1e6
-  echo "stab_tb: figures"
+  echo "stab: figures"
   print pm_dm_deg pm_cm_deg ugf_dm_mhz ugf_cm_mhz t0_dm_db t0_cm_db
 else
-  echo "stab_tb: a crossover was not found"
+  echo "stab: a crossover was not found"
 end
 .endc
 .end

@@ -47,7 +47,7 @@ option method=gear reltol=1e-4
 * Each op makes a new plot, so figures are kept as variables.
 
 * Measure the zero-input operating point.
-echo "iv_tb: operating point at zero input"
+echo "transimpedance: operating point at zero input"
 op
 let avdd = v(AVDD)
 let vod = v(OUTP) - v(OUTN)
@@ -60,7 +60,7 @@ set iavdd_ua = "$&iavdd_ua"
 print v(xdut.xamp.tail) v(xdut.xamp.fold_p) v(xdut.xamp.first_p) v(xdut.xamp.first_n) v(xdut.xamp.sink_p) v(xdut.xamp.load_p) v(xdut.xamp.cmfb_gate) v(INP) v(INN)
 
 * Drive 33 uA differential.
-echo "iv_tb: 33 uA differential"
+echo "transimpedance: 33 uA differential"
 alter IINP = 16.5u
 alter IINN = -16.5u
 op
@@ -68,7 +68,7 @@ let rt_err = 100 * ((v(OUTP) - v(OUTN)) / 33u / 15625 - 1)
 set rt_err_33ua_pct = "$&rt_err"
 
 * Drive 63 uA differential.
-echo "iv_tb: 63 uA differential"
+echo "transimpedance: 63 uA differential"
 alter IINP = 31.5u
 alter IINN = -31.5u
 op
@@ -87,7 +87,7 @@ set vocm_out_63ua_v = "$&vocm63"
 print v(OUTP) v(OUTN) v(xdut.xamp.first_p) v(xdut.xamp.first_n)
 
 * Set the offset trim to +15 at zero input.
-echo "iv_tb: offset trim +15"
+echo "transimpedance: offset trim +15"
 alter IINP = 0
 alter IINN = 0
 alter VOT0 = $avdd
@@ -103,7 +103,7 @@ let step = 1000 * (v(OUTP) - v(OUTN) - $vod0) / 15
 set trim_step_p15_mv = "$&step"
 
 * Set the offset trim to -16.
-echo "iv_tb: offset trim -16"
+echo "transimpedance: offset trim -16"
 alter VOT0 = 0
 alter VOT0B = $avdd
 alter VOT1 = 0
@@ -121,7 +121,7 @@ set trim_step_m16_mv = "$&step"
 * Report the figures.
 let vod0_mv = 1000 * $vod0
 set vod0_mv = "$&vod0_mv"
-echo "iv_tb: figures"
+echo "transimpedance: figures"
 echo "rt_err_33uA_pct = $rt_err_33ua_pct"
 echo "rt_err_63uA_pct = $rt_err_63ua_pct"
 echo "vsum_diff_63uA_uV = $vsum_diff_63ua_uv"

@@ -20,7 +20,7 @@ and the last from a second review.
      - Misses function_tt and endpoint_error.
      - Two-stage I/V converter (folded cascode, then a Miller common-source stage per side), loop gain at least
        2000.
-     - Bench ``transimpedance`` (row ``transimpedance``) at every corner, block bench ``bench/blocks/iv_tb.sp``,
+     - Bench ``transimpedance`` (row ``transimpedance``), the I/V converter alone at every corner,
        then ``chain_tt`` and ``trim``.
    * - R2
      - At slow_cold, +4032 to -4032, each output must supply about 76 uA at the edge, and a 300 uA folded cascode

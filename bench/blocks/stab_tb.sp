@@ -1,130 +1,0 @@
-* I/V converter loop stability
-* AVDD comes from {vdd}. The corner's models replace the .lib lines below.
-* Middlebrook's double injection. Each loop is broken by a 0 V source in series with
-* the feedback network (differential loop) or at the CMFB input (common-mode loop).
-* The networks below copy the feedback and sense parts of iv_converter.
-.lib cornerMOShv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include ../../spice/iv_converter.spice
-
-* Supply and references
-VAVDD AVDD 0 {vdd}
-IBIAS AVDD IBIAS dc 10u
-RBIAS AVDD IBIAS 1G
-VOCMSRC ocm_source 0 1.65
-ROCM ocm_source VOCM 1k
-
-* Offset trim lines, code 0
-VOT0 OT0 0 0
-VOT0B OT0B 0 {vdd}
-VOT1 OT1 0 0
-VOT1B OT1B 0 {vdd}
-VOT2 OT2 0 0
-VOT2B OT2B 0 {vdd}
-VOT3 OT3 0 0
-VOT3B OT3B 0 {vdd}
-VOT4 OT4 0 0
-VOT4B OT4B 0 {vdd}
-
-XAMP AVDD 0 INP INN OUTP OUTN VOCM CMSENSE IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B iv_amplifier
-
-* Next stage input, 2 pF per pin
-XCLP OUTP 0 cap_cmim w=36.3u l=36.3u
-XCLN OUTN 0 cap_cmim w=36.3u l=36.3u
-
-* Differential break, plus side of each source on the network
-VBRP feed_p OUTP dc 0 ac 0
-VBRN feed_n OUTN dc 0 ac 0
-IINJP 0 OUTP dc 0 ac 0
-IINJN 0 OUTN dc 0 ac 0
-
-* Feedback network
-XRFP feed_p INN 0 rppd w=2u l=120.64u b=0
-XRFN feed_n INP 0 rppd w=2u l=120.64u b=0
-XCFP feed_p INN cap_cmim w=81.2u l=81.2u
-XCFN feed_n INP cap_cmim w=81.2u l=81.2u
-
-* Common-mode sense network
-XRSP OUTP sense 0 rppd w=1u l=233u b=0
-XRSN OUTN sense 0 rppd w=1u l=233u b=0
-XCSP OUTP sense cap_cmim w=18.2u l=18.2u
-XCSN OUTN sense cap_cmim w=18.2u l=18.2u
-
-* Common-mode break, plus side on the CMFB gate
-VBRC CMSENSE sense dc 0 ac 0
-IINJC 0 sense dc 0 ac 0
-
-* Commutator and quad cascode drains seen from each summing node
-XCSUMP INP 0 cap_cmim w=14.07u l=14.07u
-XCSUMN INN 0 cap_cmim w=14.07u l=14.07u
-RSUMP INP 0 10Meg
-RSUMN INN 0 10Meg
-
-.control
-set num_threads=1
-option method=gear reltol=1e-4
-
-* Run the differential voltage injection.
-echo "stab_tb: differential voltage injection"
-alter VBRP ac = 0.5
-alter @VBRN[acphase] = 180
-alter VBRN ac = 0.5
-ac dec 20 10 1g
-let tv_dm = -(v(OUTP) - v(OUTN)) / (v(feed_p) - v(feed_n))
-
-* Run the differential current injection.
-echo "stab_tb: differential current injection"
-alter VBRP ac = 0
-alter VBRN ac = 0
-alter IINJP ac = 0.5
-alter @IINJN[acphase] = 180
-alter IINJN ac = 0.5
-ac dec 20 10 1g
-let inet = -(i(VBRP) - i(VBRN))
-let ti_dm = -(inet - 1) / inet
-
-* Run the common-mode voltage injection.
-echo "stab_tb: common-mode voltage injection"
-alter IINJP ac = 0
-alter IINJN ac = 0
-alter VBRC ac = 1
-ac dec 20 10 1g
-let tv_cm = -v(sense) / v(CMSENSE)
-
-* Run the common-mode current injection.
-echo "stab_tb: common-mode current injection"
-alter VBRC ac = 0
-alter IINJC ac = 1
-ac dec 20 10 1g
-let inet = -i(VBRC)
-let ti_cm = -(inet - 1) / inet
-
-* Combine the injections.
-let t_dm = (ac1.tv_dm * ac2.ti_dm - 1) / (ac1.tv_dm + ac2.ti_dm + 2)
-let t_cm = (ac3.tv_cm * ti_cm - 1) / (ac3.tv_cm + ti_cm + 2)
-let tdb_dm = db(t_dm)
-let tph_dm = 180 * cph(t_dm) / pi
-let tdb_cm = db(t_cm)
-let tph_cm = 180 * cph(t_cm) / pi
-meas ac ugf_dm when tdb_dm=0 fall=1
-meas ac ph_dm find tph_dm at=ugf_dm
-meas ac ugf_cm when tdb_cm=0 fall=1
-meas ac ph_cm find tph_cm at=ugf_cm
-meas ac t0_dm_db find tdb_dm at=10
-meas ac t0_cm_db find tdb_cm at=10
-
-* Report the figures only where every measure ran.
-if ( ugf_dm > 0 ) & ( ugf_cm > 0 )
-  let pm_dm_deg = 180 + ph_dm
-  let pm_cm_deg = 180 + ph_cm
-  let ugf_dm_mhz = ugf_dm / 1e6
-  let ugf_cm_mhz = ugf_cm / 1e6
-  echo "stab_tb: figures"
-  print pm_dm_deg pm_cm_deg ugf_dm_mhz ugf_cm_mhz t0_dm_db t0_cm_db
-else
-  echo "stab_tb: a crossover was not found"
-end
-.endc
-.end
