@@ -66,28 +66,83 @@ proc bench::lines {word {gain_code 0} {offset_code 0}} {
 }
 
 # Run a deck in the run folder and give its log, stopping on any ngspice error
+# A transient whose timestep falls too small is run again with a fifth of its largest
+# step, at most twice. The kit's npn13G2 carries self-heating, and a mismatch sample
+# can stall gear's step control at a chord change.
 proc bench::run {name deck {minutes 20}} {
+    set started [clock milliseconds]
+    set retries 2
+    while {[catch {attempt $name $deck $minutes} log]} {
+        if {$retries == 0 || ![string match -nocase "*timestep too small*" $log]} {
+            error $log
+        }
+        incr retries -1
+        set deck [finer_step $deck]
+        puts "bench: $name stalled, running it again with a fifth of its largest step"
+    }
+    puts "bench: $name took [expr {([clock milliseconds] - $started) / 1000.0}] s"
+    return $log
+}
+
+# Give a deck whose transient takes a fifth of its largest step
+proc bench::finer_step {deck} {
+    set pattern {(\ntran\s+\S+\s+\S+\s+\S+\s+)(\S+)(\s+uic)}
+    if {![regexp -nocase $pattern $deck -> head step tail]} {
+        error "bench: the deck has no transient with a largest step"
+    }
+    set finer [format %.3g [expr {[spice_number $step] / 5}]]
+    regsub -nocase $pattern $deck "\\1$finer\\3" deck
+    return $deck
+}
+
+# Run a deck once and give its log
+proc bench::attempt {name deck minutes} {
     set folder [setting SIGNOFF_DIR]
     set path [file join $folder $name.sp]
     set handle [open $path w]
     puts $handle $deck
     close $handle
     puts "bench: running $name"
-    set started [clock milliseconds]
-    if {[catch {exec sh -c "cd '$folder' && exec timeout [expr {$minutes * 60}] ngspice -b '$path' 2>&1"} log options]} {
-        set log [dict get $options -errorinfo]
-        error "bench: ngspice failed on $name: [string range $log 0 600]"
-    }
+    set failed [catch {exec sh -c "cd '$folder' && exec timeout [expr {$minutes * 60}] ngspice -b '$path' 2>&1"} log]
     set handle [open [file join $folder $name.log] w]
     puts $handle $log
     close $handle
+
+    # Name the first error line of a failed run, or its last lines
+    if {$failed} {
+        set reason [lrange [split [string trim $log] \n] end-3 end]
+        foreach line [split $log \n] {
+            if {[regexp -nocase {timestep too small|^\s*error\b} $line]} {
+                set reason [list [string trim $line]]
+                break
+            }
+        }
+        error "bench: ngspice failed on $name: [join $reason { }]"
+    }
+    # Pass a failed gmin step only where a later stepping completed the operating point
+    set completed [regexp -nocase {stepping completed} $log]
     foreach line [split $log \n] {
+        if {$completed && [regexp -nocase {gmin stepping failed$} $line]} {
+            continue
+        }
         if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!?$} $line]} {
             error "bench: ngspice on $name: [string trim $line]"
         }
     }
-    puts "bench: $name took [expr {([clock milliseconds] - $started) / 1000.0}] s"
     return $log
+}
+
+# Give a SPICE number with a scale suffix as a plain number
+proc bench::spice_number {text} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 meg 1e6 g 1e9}
+    if {[regexp -nocase {^([-+0-9.eE]+?)(f|p|n|u|m|k|meg|g)?$} $text -> number suffix]
+            && [string is double -strict $number]} {
+        if {$suffix eq ""} {
+            return $number
+        }
+        return [expr {$number * [dict get $scales [string tolower $suffix]]}]
+    }
+    error "bench: $text is not a SPICE number"
 }
 
 # Give the values printed as 'name = number', each name once

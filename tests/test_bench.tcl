@@ -1,0 +1,18 @@
+# Bench helper cases
+
+source [file join $here .. bench lib bench.tcl]
+
+set deck "* bench\n.control\ntran 50n 84u 0 100n uic\n.endc\n.end\n"
+
+case "100n is 1e-7" {near [expr {[bench::spice_number 100n] * 1e9}]} 100.0000
+case "1meg is a million, not a thousandth" {bench::spice_number 1meg} 1000000.0
+case "1m is a thousandth" {bench::spice_number 1m} 0.001
+case "a bare number stays" {bench::spice_number 2.5e-6} 2.5e-6
+case "a garbled number fails" {bench::spice_number 10x} {error: *not a SPICE number}
+case "the largest step falls from 100n to 20n" {
+    regexp -inline {tran \S+ \S+ \S+ \S+ uic} [bench::finer_step $deck]
+} {{tran 50n 84u 0 2e-08 uic}}
+case "the stop time stays at 84u" {lindex [regexp -inline {tran \S+ (\S+)} [bench::finer_step $deck]] 1} 84u
+case "a deck without a largest step fails" {
+    bench::finer_step "* bench\n.control\ntran 50n 84u\n.endc\n"
+} {error: *no transient with a largest step}

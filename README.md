@@ -14,11 +14,32 @@ The decoder multiplies two currents. A step DAC sets the position inside a chord
 
 ## Results
 
-Every figure below comes from the schematic (kit devices, estimated wire loads), simulated by `signoff sim signoff/olidec.toml BENCH --corner tt` at the typical corner. The figures of the other corners and the mismatch runs are those that `signoff run` prints in CI; rows that are not met stand in `signoff/pending` with their figures.
+Every figure below comes from the schematic, with kit devices and no layout extracted. The run column names the run that made the figure. Run A is `signoff run signoff/olidec.toml -j 8` of the first chain, run B is `signoff sim signoff/olidec.toml trim --corner tt --samples 20` with the stalled transients run again, and a named corner means `signoff sim signoff/olidec.toml BENCH --corner CORNER`. Where a row judges three corners, you see the typical figure and the worst one. Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`.
 
-| Row | Limit | Figure at tt | Bench |
+| Row | Limit | Figure | Run |
 |---|---|---|---|
-RESULTS_TABLE
+| function_tt | 0 words off | 0 at tt | chain_tt at tt |
+| function | 0 words off | 0 at tt | chain at tt |
+| hbt_vce | at most 1.2 V | 0.929 V at tt | chain at tt |
+| endpoint_error | at most 1.0 of the limit | 0.237 at tt, 0.412 at fast_hot | A |
+| dnl | at most 0.5 step | 0.094 at tt, 0.100 at slow_cold | A |
+| offset | at most 1 mV | 0.0002 mV at tt, at most 0.63 mV in the 19 mismatch samples that ran | A, B |
+| endpoint_error_1pct (stretch) | yield at least 0.95 | 0 of the 19 mismatch samples that ran, missed | B |
+| psrr_3k4_pos, psrr_3k4_neg | at least 46 dB | 54.4 dB at tt, 47.5 dB at fast_hot | A, psrr at fast_hot |
+| psrr_1m_pos, psrr_1m_neg | at least 30 dB | 35.3 dB at tt, 34.3 dB at fast_hot | A, psrr at fast_hot |
+| settle_fall, settle_rise | at most 5 us | 0.93 us at tt, 1.14 us at slow_cold | settle at tt and slow_cold |
+| power | at most 4 mW | 2.69 mW at tt | A |
+| stability_dm | at least 60 deg | 92.1 deg at tt, 84.3 deg at fast_hot | A |
+| stability_cm | at least 45 deg | 77.8 deg at tt, 71.4 deg at fast_hot | A |
+| startup (own) | at most 5 mV | 0.0004 mV at tt | startup at tt |
+| tail_headroom (own) | at least 0.45 V | 0.500 V at tt, 0.499 V at slow_cold | A |
+| transimpedance (own) | at most 0.1% | 0.0011% at tt, 0.0014% at fast_hot | A |
+| endpoint_error_mismatch (own) | at most 1.0 of the limit in 20 samples | 0.93 to 4.66 in the 19 samples that ran, 17 missed | B |
+| model_agreement, model_sndr | | not built yet | |
+| logic_bench, logic_reset | | not built yet | |
+| flow_route and the four flow slacks | | not built yet | |
+
+In run A the chain, settle and start-up benches found no compiled register, because the run was started without `make`, and `make test` compiles it first. In run B, mismatch sample 10 stalled at a chord change even with a fifth of the step, and the bench now tries a twenty-fifth (doc/notes/benches.md). CI runs every row again and prints its figures.
 
 ## Ports
 
@@ -38,6 +59,8 @@ The analog top `olidec_dac` (spice/olidec_dac.spice) takes the register's decode
 ## Trim
 
 Run the trim at 27 C and 3.3 V with both trim codes at zero. Read the output at the smallest and the largest code of each sign (words 0xD5, 0x55, 0xAA and 0x2A), then call `trim::solve` in scripts/trim.tcl with the four readings. It fits the readings to a gain and an offset by least squares and returns GT and OT. It stops with an error instead of returning a code when a reading is missing or not a number, when the gain is not positive (output leads swapped), when a code falls outside -16 to +15, or when a reading lies more than 2 mV off the fit.
+
+Gain and offset trim do not remove the quad's ratio mismatch, which moves the first steps of chords 6 and 7 against their last. A third trim of the D1 to D2 current ratio, solved from chord 7's first and last steps in each polarity, is planned and not built yet, so the mismatch row endpoint_error_mismatch stands unmet in `signoff/pending`.
 
 ## Building and testing
 
