@@ -14,32 +14,30 @@ The decoder multiplies two currents. A step DAC sets the position inside a chord
 
 ## Results
 
-Every figure below comes from the schematic, with kit devices and no layout extracted. The run column names the run that made the figure. Run A is `signoff run signoff/olidec.toml -j 8` of the first chain, run B is `signoff sim signoff/olidec.toml trim --corner tt --samples 20` with the stalled transients run again, and a named corner means `signoff sim signoff/olidec.toml BENCH --corner CORNER`. Where a row judges three corners, you see the typical figure and the worst one. Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`.
+Every figure below comes from the schematic, with kit devices and no layout extracted, in the sign-off run of `make test` (`signoff run signoff/olidec.toml -j 8`) on this version. Where a row judges three corners, you see the typical figure and the worst one. The trim bench also runs 20 mismatch samples at tt, with fixed seeds. Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | At tt | Worst corner or sample |
 |---|---|---|---|
-| function_tt | 0 words off | 0 at tt | chain_tt at tt |
-| function | 0 words off | 0 at tt | chain at tt |
-| hbt_vce | at most 1.2 V | 0.929 V at tt | chain at tt |
-| endpoint_error | at most 1.0 of the limit | 0.237 at tt, 0.412 at fast_hot | A |
-| dnl | at most 0.5 step | 0.094 at tt, 0.100 at slow_cold | A |
-| offset | at most 1 mV | 0.0002 mV at tt, at most 0.63 mV in the 19 mismatch samples that ran | A, B |
-| endpoint_error_1pct (stretch) | yield at least 0.95 | 0 of the 19 mismatch samples that ran, missed | B |
-| psrr_3k4_pos, psrr_3k4_neg | at least 46 dB | 54.4 dB at tt, 47.5 dB at fast_hot | A, psrr at fast_hot |
-| psrr_1m_pos, psrr_1m_neg | at least 30 dB | 35.3 dB at tt, 34.3 dB at fast_hot | A, psrr at fast_hot |
-| settle_fall, settle_rise | at most 5 us | 0.93 us at tt, 1.14 us at slow_cold | settle at tt and slow_cold |
-| power | at most 4 mW | 2.69 mW at tt | A |
-| stability_dm | at least 60 deg | 92.1 deg at tt, 84.3 deg at fast_hot | A |
-| stability_cm | at least 45 deg | 77.8 deg at tt, 71.4 deg at fast_hot | A |
-| startup (own) | at most 5 mV | 0.0004 mV at tt | startup at tt |
-| tail_headroom (own) | at least 0.45 V | 0.500 V at tt, 0.499 V at slow_cold | A |
-| transimpedance (own) | at most 0.1% | 0.0011% at tt, 0.0014% at fast_hot | A |
-| endpoint_error_mismatch (own) | at most 1.0 of the limit in 20 samples | 0.93 to 4.66 in the 19 samples that ran, 17 missed | B |
+| function_tt | 0 words off | 0 | |
+| function | 0 words off | 0 | 0 at each corner |
+| hbt_vce | at most 1.2 V | 0.929 V | 0.956 V at fast_hot |
+| endpoint_error | at most 1.0 of the limit | 0.237 | 0.412 at fast_hot |
+| dnl | at most 0.5 step | 0.094 | 0.100 at slow_cold |
+| offset | at most 1 mV | 0.0002 mV | 0.63 mV in mismatch sample 5 |
+| endpoint_error_1pct (stretch) | yield at least 0.95 | | 0 over 20 samples, missed |
+| psrr_3k4_pos, psrr_3k4_neg | at least 46 dB | 54.4 dB | 47.5 dB at fast_hot |
+| psrr_1m_pos, psrr_1m_neg | at least 30 dB | 35.3 dB | 34.3 dB at fast_hot |
+| settle_fall, settle_rise | at most 5 us | 0.93 us | 1.14 us at slow_cold |
+| power | at most 4 mW | 2.69 mW | |
+| stability_dm | at least 60 deg | 92.1 deg | 84.3 deg at fast_hot |
+| stability_cm | at least 45 deg | 77.8 deg | 71.4 deg at fast_hot |
+| startup (own) | at most 5 mV | 0.0004 mV | 0.0093 mV at slow_cold |
+| tail_headroom (own) | at least 0.45 V | 0.500 V | 0.499 V at slow_cold |
+| transimpedance (own) | at most 0.1% | 0.0011% | 0.0014% at fast_hot |
+| endpoint_error_mismatch (own) | at most 1.0 of the limit in 20 samples | | 4.66 in sample 7, missed |
 | model_agreement, model_sndr | | not built yet | |
 | logic_bench, logic_reset | | not built yet | |
 | flow_route and the four flow slacks | | not built yet | |
-
-In run A the chain, settle and start-up benches found no compiled register, because the run was started without `make`, and `make test` compiles it first. In run B, mismatch sample 10 stalled at a chord change even with a fifth of the step, and the bench now tries a twenty-fifth (doc/notes/benches.md). CI runs every row again and prints its figures.
 
 ## Ports
 
