@@ -17,9 +17,7 @@ RREF AVDD IREF 1G
 VVOCM vocm_source 0 dc 1.65
 RVOCM vocm_source VOCM 1k
 
-* next stage input, 2 pF per pin
-XCLOADP OUTP 0 cap_cmim w=36.5u l=36.5u
-XCLOADN OUTN 0 cap_cmim w=36.5u l=36.5u
+.include load.inc
 
 * macro
 XDUT AVDD 0 DVDD IREF VOCM OUTP OUTN SIGN K1 K2 K4 K8 K16 K32 K64 Q0 Q1 Q2 Q3 LEAD HALF

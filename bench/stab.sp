@@ -2,7 +2,7 @@
 * AVDD comes from {vdd}. The corner's models replace the .lib lines below.
 * Middlebrook's double injection. Each loop is broken by a 0 V source in series with
 * the feedback network (differential loop) or at the CMFB input (common-mode loop).
-* The networks below copy the feedback and sense parts of iv_converter.
+* The loops run through the converter's own feedback and sense subcircuits.
 .lib cornerMOShv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
@@ -30,9 +30,7 @@ VOT4B OT4B 0 {vdd}
 
 XAMP AVDD 0 INP INN OUTP OUTN VOCM CMSENSE IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B iv_amplifier
 
-* Next stage input, 2 pF per pin
-XCLP OUTP 0 cap_cmim w=36.3u l=36.3u
-XCLN OUTN 0 cap_cmim w=36.3u l=36.3u
+.include load.inc
 
 * Differential break, plus side of each source on the network
 VBRP feed_p OUTP dc 0 ac 0
@@ -41,26 +39,16 @@ IINJP 0 OUTP dc 0 ac 0
 IINJN 0 OUTN dc 0 ac 0
 
 * Feedback network
-XRFP feed_p INN 0 rppd w=2u l=120.64u b=0
-XRFN feed_n INP 0 rppd w=2u l=120.64u b=0
-XCFP feed_p INN cap_cmim w=81.2u l=81.2u
-XCFN feed_n INP cap_cmim w=81.2u l=81.2u
+XFEEDBACK feed_p feed_n INP INN 0 iv_feedback
 
 * Common-mode sense network
-XRSP OUTP sense 0 rppd w=1u l=233u b=0
-XRSN OUTN sense 0 rppd w=1u l=233u b=0
-XCSP OUTP sense cap_cmim w=18.2u l=18.2u
-XCSN OUTN sense cap_cmim w=18.2u l=18.2u
+XSENSE OUTP OUTN sense 0 iv_sense
 
 * Common-mode break, plus side on the CMFB gate
 VBRC CMSENSE sense dc 0 ac 0
 IINJC 0 sense dc 0 ac 0
 
-* Commutator and quad cascode drains seen from each summing node
-XCSUMP INP 0 cap_cmim w=14.07u l=14.07u
-XCSUMN INN 0 cap_cmim w=14.07u l=14.07u
-RSUMP INP 0 10Meg
-RSUMN INN 0 10Meg
+.include summing_load.inc
 
 .control
 set num_threads=1

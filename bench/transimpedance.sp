@@ -15,9 +15,8 @@ RBIAS AVDD IBIAS 1G
 
 * Signal currents into the summing nodes
 IINP 0 INP dc 0
-RINP INP 0 1G
 IINN 0 INN dc 0
-RINN INN 0 1G
+.include summing_load.inc
 
 * Common-mode reference
 VOCMSRC ocm_source 0 1.65
@@ -35,16 +34,15 @@ VOT3B OT3B 0 {vdd}
 VOT4 OT4 0 0
 VOT4B OT4B 0 {vdd}
 
-* Next stage input, 2 pF per pin
-XCLP OUTP 0 cap_cmim w=36.3u l=36.3u
-XCLN OUTN 0 cap_cmim w=36.3u l=36.3u
+.include load.inc
 
 XDUT AVDD 0 INP INN OUTP OUTN VOCM IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B iv_converter
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-* Each op makes a new plot, so figures are kept as variables.
+* Each op makes a new plot, so figures are kept as variables. The plots are destroyed
+* before each later op, so that a failed op leaves no earlier voltages to read.
 
 * Measure the zero-input operating point.
 echo "transimpedance: operating point at zero input"
@@ -63,6 +61,7 @@ print v(xdut.xamp.tail) v(xdut.xamp.fold_p) v(xdut.xamp.first_p) v(xdut.xamp.fir
 echo "transimpedance: 33 uA differential"
 alter IINP = 16.5u
 alter IINN = -16.5u
+destroy all
 op
 let rt_err = 100 * ((v(OUTP) - v(OUTN)) / 33u / 15625 - 1)
 set rt_err_33ua_pct = "$&rt_err"
@@ -71,6 +70,7 @@ set rt_err_33ua_pct = "$&rt_err"
 echo "transimpedance: 63 uA differential"
 alter IINP = 31.5u
 alter IINN = -31.5u
+destroy all
 op
 let vod = v(OUTP) - v(OUTN)
 let rt_err = 100 * (vod / 63u / 15625 - 1)
@@ -98,6 +98,7 @@ alter VOT2 = $avdd
 alter VOT2B = 0
 alter VOT3 = $avdd
 alter VOT3B = 0
+destroy all
 op
 let step = 1000 * (v(OUTP) - v(OUTN) - $vod0) / 15
 set trim_step_p15_mv = "$&step"
@@ -114,6 +115,7 @@ alter VOT3 = 0
 alter VOT3B = $avdd
 alter VOT4 = $avdd
 alter VOT4B = 0
+destroy all
 op
 let step = 1000 * (v(OUTP) - v(OUTN) - $vod0) / (-16)
 set trim_step_m16_mv = "$&step"

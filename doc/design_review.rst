@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below was worked as a concrete case by hand,
-and each is covered by a bench or test of the project. The first seven come from the first review of the plan
+The plan was reviewed before any circuit was drawn. Each finding below is a concrete case worked by hand, and its
+figures are hand estimates from the plan, not simulations. Each is covered by a bench or test of the project, whose
+figures stand in the README's results table. The first seven come from the first review of the plan
 and the last from a second review.
 
 .. list-table::

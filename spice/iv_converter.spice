@@ -2,22 +2,28 @@
 .subckt iv_converter AVDD AVSS INP INN OUTP OUTN VOCM IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B
 XAMP AVDD AVSS INP INN OUTP OUTN VOCM CMSENSE IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B iv_amplifier  $ OTA, CMFB, bias and offset trim
 
-* Feedback network
+XFEEDBACK OUTP OUTN INP INN AVSS iv_feedback                                $ R_f and C_f, crossed
+XSENSE OUTP OUTN CMSENSE AVSS iv_sense                                      $ output common-mode sense
+
+.ends iv_converter
+
+* The networks are subcircuits of their own so that the stability bench breaks the loops
+* around the same devices.
+.subckt iv_feedback OUTP OUTN INP INN AVSS
 XRFP OUTP INN AVSS rppd w=2u l=120.64u b=0                                 $ 15.625 kOhm
 XRFN OUTN INP AVSS rppd w=2u l=120.64u b=0                                 $ matched to XRFP
 XCFP OUTP INN cap_cmim w=81.2u l=81.2u                                     $ 10 pF, tau 0.16 us
 XCFN OUTN INP cap_cmim w=81.2u l=81.2u                                     $ matched to XCFP
+.ends iv_feedback
 
-* Common-mode sense
+.subckt iv_sense OUTP OUTN CMSENSE AVSS
 XRSP OUTP CMSENSE AVSS rppd w=1u l=233u b=0                                  $ 60 kOhm, light load beside R_f
 XRSN OUTN CMSENSE AVSS rppd w=1u l=233u b=0                                  $ matched to XRSP
 XCSP OUTP CMSENSE cap_cmim w=18.2u l=18.2u                                   $ 0.5 pF cancels the sense pole
 XCSN OUTN CMSENSE cap_cmim w=18.2u l=18.2u                                   $ matched to XCSP
+.ends iv_sense
 
-.ends iv_converter
-
-* The amplifier is its own subcircuit so that the stability bench can break the loops
-* in series with the feedback and sense networks.
+* The amplifier is its own subcircuit for the same reason.
 .subckt iv_amplifier AVDD AVSS INP INN OUTP OUTN VOCM CMSENSE IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B
 
 * Bias reference

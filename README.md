@@ -29,8 +29,8 @@ Every figure below comes from the schematic, with kit devices and no layout extr
 | psrr_1m_pos, psrr_1m_neg | at least 30 dB | 35.3 dB | 34.3 dB at fast_hot |
 | settle_fall, settle_rise | at most 5 us | 0.93 us | 1.14 us at slow_cold |
 | power | at most 4 mW | 2.69 mW | |
-| stability_dm | at least 60 deg | 92.1 deg | 84.3 deg at fast_hot |
-| stability_cm | at least 45 deg | 77.8 deg | 71.4 deg at fast_hot |
+| stability_dm | at least 60 deg | 92.0 deg | 84.2 deg at fast_hot |
+| stability_cm | at least 45 deg | 77.7 deg | 71.4 deg at fast_hot |
 | startup (own) | at most 5 mV | 0.0004 mV | 0.0093 mV at slow_cold |
 | tail_headroom (own) | at least 0.45 V | 0.500 V | 0.499 V at slow_cold |
 | transimpedance (own) | at most 0.1% | 0.0011% | 0.0014% at fast_hot |

@@ -1,5 +1,7 @@
 # Chain operating point
 
+Every figure in this note comes from runs of the schematic at the typical corner.
+
 ## Failure
 The whole chain (about 900 kit devices) has no operating point in ngspice. Dynamic and true gmin stepping fail, source stepping fails, and the transient fallback either runs for minutes or stops with "timestep too small" after NaN appears at the bias nodes. The HBTs' self-heating prints "The temperature limiting function received NaN" on the first iteration. With self-heating off, source stepping converges, but in 27 s for one point. A `.nodeset` taken from a transient converges for the same word and fails again for the next word.
 

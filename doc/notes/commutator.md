@@ -1,6 +1,6 @@
 # Sign commutator design notes
 
-The commutator is four hv PMOS switches, each with its well tied to its summing-node side, driven by a cross-coupled NOR overlap driver in the AVDD domain. Each NOR takes the other pair's gate back through two slow inverters, so a pair is released only after the other pair's gate has reached AVSS. This note records the failure met while sizing it.
+The commutator is four hv PMOS switches, each with its well tied to its summing-node side, driven by a cross-coupled NOR overlap driver in the AVDD domain. Each NOR takes the other pair's gate back through two slow inverters, so a pair is released only after the other pair's gate has reached AVSS. This note records the failure met while sizing it. Its figures come from the schematic, in the block bench bench/blocks/commutator_tb.sp.
 
 ## Fast gate edges kicked the cascode drains
 

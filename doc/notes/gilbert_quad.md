@@ -1,6 +1,6 @@
 # Gilbert quad design notes
 
-The quad is two diode positions D1 and D2 and a pair Q3, Q4, each 16 parallel npn13G2 instances with Nx=1, on an 8 kOhm rppd emitter sink. hv NMOS cascodes hold the collectors, and a cascoded hv PMOS return feeds k u/2 into each cascode drain. This note records the failures met while sizing it.
+The quad is two diode positions D1 and D2 and a pair Q3, Q4, each 16 parallel npn13G2 instances with Nx=1, on an 8 kOhm rppd emitter sink. hv NMOS cascodes hold the collectors, and a cascoded hv PMOS return feeds k u/2 into each cascode drain. This note records the failures met while sizing it. Its figures come from the schematic, in the block bench bench/blocks/quad_tb.sp at the three corners.
 
 ## Cascode gate set the collectors too high
 

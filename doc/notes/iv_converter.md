@@ -1,6 +1,6 @@
 # I/V converter design notes
 
-The I/V converter is a two-stage fully differential amplifier with an hv NMOS folded-cascode first stage, a Miller-compensated common-source stage per side and rppd feedback resistors of 15.625 kOhm with 10 pF cmim capacitors across them. These notes record the design failures met in its block benches, with their cause and fix.
+The I/V converter is a two-stage fully differential amplifier with an hv NMOS folded-cascode first stage, a Miller-compensated common-source stage per side and rppd feedback resistors of 15.625 kOhm with 10 pF cmim capacitors across them. These notes record the design failures met in its block benches, with their cause and fix. Every figure comes from the schematic.
 
 ## The loop latched with its outputs at AVSS
 
@@ -10,10 +10,10 @@ The fix makes the fixed part of each folding source 20 uA, below the 30 uA sink,
 
 ## The offset trim step came out 5% low
 
-The 1.6 uA trim reference was first taken from the IBIAS diode by a leg cascoded with the common NMOS cascode bias. That held the leg at a VDS of 0.27 V against the diode's 0.69 V, and the channel-length modulation of the L = 2 um devices made the leg 5% short, so the trim step was 0.95 mV. Without a cascode the leg sees 2.6 V and runs about 10% high.
+The 1.6 uA trim reference was first taken from the IBIAS diode by a leg cascoded with the common NMOS cascode bias. That held the leg at a VDS of 0.27 V against the diode's 0.69 V, and the channel-length modulation of the L = 2 um devices made the leg 5% short, so the trim step was 0.95 mV in the converter's block bench at tt, which is now the bench `transimpedance`. Without a cascode the leg sees 2.6 V and runs about 10% high.
 
-The fix biases the leg cascode from a replica stack of two diodes, one at the density of the IBIAS diode and one at the density of the leg cascode, so that the leg sits at the VDS of the IBIAS diode. The step is now within 0.3% of 1 mV at the typical corner.
+The fix biases the leg cascode from a replica stack of two diodes, one at the density of the IBIAS diode and one at the density of the leg cascode, so that the leg sits at the VDS of the IBIAS diode. The step is now within 0.3% of 1 mV in the same bench.
 
 ## The differential phase margin fell to 56 degrees at fast_hot
 
-With a 4 pF Miller capacitor and a 0.9 kOhm nulling resistor near 1/gm2, the differential loop reached only 56 degrees and the common-mode loop 54 degrees at fast_hot. A 5 pF capacitor and a 2 kOhm resistor move the zero into the left half plane near the crossover, which restores the margin at every corner.
+With a 4 pF Miller capacitor and a 0.9 kOhm nulling resistor near 1/gm2, the differential loop reached only 56 degrees and the common-mode loop 54 degrees in the converter's stability bench at fast_hot, which is now the bench `stab`. A 5 pF capacitor and a 2 kOhm resistor move the zero into the left half plane near the crossover, which restores the margin at every corner.
