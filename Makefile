@@ -1,6 +1,7 @@
 # Olidec
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
 
 .PHONY: all install rtl unit chain test clean
 
@@ -19,10 +20,10 @@ unit: install
 	tclsh tests/run.tcl
 
 chain: install rtl
-	signoff sim signoff/olidec.toml chain_tt --corner tt
+	signoff sim signoff/olidec.toml chain --corner tt
 
 test: unit rtl
-	for config in $(SIGNOFF_CONFIGS); do signoff run -j 8 $$config || exit 1; done
+	for config in $(SIGNOFF_CONFIGS); do signoff run -j $(JOBS) $$config || exit 1; done
 
 clean:
 	rm -rf build

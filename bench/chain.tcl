@@ -25,7 +25,7 @@ switch -- $mode {
         }
         set share 0.03
         set floor 0.001
-        set slot_clocks 8
+        set slot_clocks 3
         set start 20e-6
         set supply "pwl(0 0 5u $avdd)"
     }
@@ -37,7 +37,7 @@ switch -- $mode {
         }
         set share 0.128
         set floor 0.002
-        set slot_clocks 8
+        set slot_clocks 3
         set start 20e-6
         set supply "pwl(0 0 10u $avdd)"
     }
@@ -52,7 +52,7 @@ set stop [bench::load_time [llength $words] $slot_clocks $start]
 set deck "* Olidec chain, $mode sequence\n[bench::preamble]\n"
 append deck [bench::fixture $avdd $dvdd $supply]
 append deck [bench::register $words $slot_clocks $start $dvdd]
-append deck ".option method = gear reltol = 1e-4\n"
+append deck ".option method = gear\n"
 set slot 0
 foreach word $words {
     set until [expr {[bench::load_time [expr {$slot + 1}] $slot_clocks $start] - 20e-9}]
@@ -60,6 +60,10 @@ foreach word $words {
     incr slot
 }
 append deck [bench::vce_measures 0 $stop]
+
+# Watch the quad's tail and junctions from the first word on, after the supply ramp
+append deck ".meas tran tail_peak max v(xdut.tail) from = [format %.6g $start] to = [format %.6g $stop]\n"
+append deck [bench::vbe_measures $start $stop]
 append deck ".control\nset num_threads=1\ntran 50n [format %.6g $stop] 0 100n uic\n.endc\n.end\n"
 
 # Run it and judge each word against its companded level
@@ -80,3 +84,6 @@ foreach word $words {
 }
 bench::figure code_errors $errors
 bench::figure vce_max_v [bench::vce_max $values]
+bench::figure tail_peak_v [bench::value $values tail_peak]
+bench::figure vbe_min_v [bench::vbe_min $values]
+bench::figure reverse_vbe_max_v [expr {-[bench::vbe_min $values]}]

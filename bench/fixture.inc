@@ -21,4 +21,4 @@ RVOCM vocm_source VOCM 1k
 
 * macro
 XDUT AVDD 0 DVDD IREF VOCM OUTP OUTN SIGN K1 K2 K4 K8 K16 K32 K64 Q0 Q1 Q2 Q3 LEAD HALF
-+ GT0 GT1 GT2 GT3 GT4 OT0 OT1 OT2 OT3 OT4 olidec_dac
++ GT0 GT1 GT2 GT3 GT4 OT0 OT1 OT2 OT3 OT4 RTP0 RTP1 RTP2 RTP3 RTP4 RTN0 RTN1 RTN2 RTN3 RTN4 RTN5 olidec_dac

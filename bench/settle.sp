@@ -22,7 +22,7 @@ VPCM1 pcm1 0 dc {dvdd}
 VPCM0 pcm0 0 dc 0
 .include register.inc
 
-.option method=gear reltol=1e-4
+.option method=gear
 
 .control
 set num_threads=1

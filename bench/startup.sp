@@ -21,7 +21,7 @@ VPCM0 pcm0 0 dc 0
 .include register.inc
 
 * AVDD reaches 90% at 9 us, so the output is judged at 29 us against its level at 60 us
-.option method=gear reltol=1e-4
+.option method=gear
 .control
 set num_threads=1
 tran 20n 60u 0 50n uic

@@ -38,15 +38,33 @@ VOT4B OT4B 0 {vdd}
 
 XDUT AVDD 0 INP INN OUTP OUTN VOCM IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B iv_converter
 
+* Starting guess of the settled converter
+* Without it the operating point needs source stepping, which can end in the state with
+* both outputs near AVSS. The figures below are printed only when each op lands near it.
+.nodeset v(OUTP)=1.65 v(OUTN)=1.65 v(INP)=1.65 v(INN)=1.65 v(xdut.cmsense)=1.65
+.nodeset v(xdut.xamp.first_p)=0.75 v(xdut.xamp.first_n)=0.75 v(xdut.xamp.tail)=0.85 v(IBIAS)=0.6
+.nodeset v(xdut.xamp.ncasc)=0.95 v(xdut.xamp.fold_p)={vdd-0.3} v(xdut.xamp.fold_n)={vdd-0.3}
+.nodeset v(xdut.xamp.pbias)={vdd-0.7} v(xdut.xamp.pcasc)={vdd-1.15} v(xdut.xamp.cmfb_gate)={vdd-0.7}
+.nodeset v(xdut.xamp.load_p)={vdd-0.3} v(xdut.xamp.load_n)={vdd-0.3} v(xdut.xamp.cm_return)={vdd-0.7}
+.nodeset v(xdut.xamp.sink_p)=0.24 v(xdut.xamp.sink_n)=0.24 v(xdut.xamp.tail_sink)=0.24 v(xdut.xamp.cm_sink)=0.24
+.nodeset v(xdut.xamp.cm_tail)=0.81 v(xdut.xamp.miller_p)=0.75 v(xdut.xamp.miller_n)=0.75
+.nodeset v(xdut.xamp.trim_ref)={vdd-0.67} v(xdut.xamp.trim_casc)=1.35 v(xdut.xamp.trim_leg)=0.62 v(xdut.xamp.trim_replica)=0.61
+
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear
 * Each op makes a new plot, so figures are kept as variables. The plots are destroyed
 * before each later op, so that a failed op leaves no earlier voltages to read.
+
+* Count the operating points that miss the settled state.
+let bad_states = 0
 
 * Measure the zero-input operating point.
 echo "transimpedance: operating point at zero input"
 op
+if abs((v(OUTP) + v(OUTN)) / 2 - 1.65) > 0.05
+  let bad_states = bad_states + 1
+end
 let avdd = v(AVDD)
 let vod = v(OUTP) - v(OUTN)
 let vocm_out_v = (v(OUTP) + v(OUTN)) / 2
@@ -63,6 +81,9 @@ alter IINP = 16.5u
 alter IINN = -16.5u
 destroy all
 op
+if abs((v(OUTP) + v(OUTN)) / 2 - 1.65) > 0.05
+  let bad_states = bad_states + 1
+end
 let rt_err = 100 * ((v(OUTP) - v(OUTN)) / 33u / 15625 - 1)
 set rt_err_33ua_pct = "$&rt_err"
 
@@ -72,6 +93,9 @@ alter IINP = 31.5u
 alter IINN = -31.5u
 destroy all
 op
+if abs((v(OUTP) + v(OUTN)) / 2 - 1.65) > 0.05
+  let bad_states = bad_states + 1
+end
 let vod = v(OUTP) - v(OUTN)
 let rt_err = 100 * (vod / 63u / 15625 - 1)
 let vsum = v(INP) - v(INN)
@@ -100,6 +124,9 @@ alter VOT3 = $avdd
 alter VOT3B = 0
 destroy all
 op
+if abs((v(OUTP) + v(OUTN)) / 2 - 1.65) > 0.05
+  let bad_states = bad_states + 1
+end
 let step = 1000 * (v(OUTP) - v(OUTN) - $vod0) / 15
 set trim_step_p15_mv = "$&step"
 
@@ -117,23 +144,30 @@ alter VOT4 = $avdd
 alter VOT4B = 0
 destroy all
 op
+if abs((v(OUTP) + v(OUTN)) / 2 - 1.65) > 0.05
+  let bad_states = bad_states + 1
+end
 let step = 1000 * (v(OUTP) - v(OUTN) - $vod0) / (-16)
 set trim_step_m16_mv = "$&step"
 
-* Report the figures.
+* Report the figures only where every operating point is the settled state.
 let vod0_mv = 1000 * $vod0
 set vod0_mv = "$&vod0_mv"
-echo "transimpedance: figures"
-echo "rt_err_33uA_pct = $rt_err_33ua_pct"
-echo "rt_err_63uA_pct = $rt_err_63ua_pct"
-echo "vsum_diff_63uA_uV = $vsum_diff_63ua_uv"
-echo "loop_gain_63uA = $loop_gain_63ua"
-echo "transimpedance_error_pct = $transimpedance_error_63ua_pct"
-echo "vocm_out_V = $vocm_out_v"
-echo "vocm_out_63uA_V = $vocm_out_63ua_v"
-echo "vod_zero_mV = $vod0_mv"
-echo "trim_step_p15_mV = $trim_step_p15_mv"
-echo "trim_step_m16_mV = $trim_step_m16_mv"
-echo "iavdd_uA = $iavdd_ua"
+if bad_states > 0
+  echo "transimpedance: an operating point missed the settled state, no figures"
+else
+  echo "transimpedance: figures"
+  echo "rt_err_33uA_pct = $rt_err_33ua_pct"
+  echo "rt_err_63uA_pct = $rt_err_63ua_pct"
+  echo "vsum_diff_63uA_uV = $vsum_diff_63ua_uv"
+  echo "loop_gain_63uA = $loop_gain_63ua"
+  echo "transimpedance_error_pct = $transimpedance_error_63ua_pct"
+  echo "vocm_out_V = $vocm_out_v"
+  echo "vocm_out_63uA_V = $vocm_out_63ua_v"
+  echo "vod_zero_mV = $vod0_mv"
+  echo "trim_step_p15_mV = $trim_step_p15_mv"
+  echo "trim_step_m16_mV = $trim_step_m16_mv"
+  echo "iavdd_uA = $iavdd_ua"
+end
 .endc
 .end

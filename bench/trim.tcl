@@ -5,26 +5,33 @@ source [file join $bench::root scripts measure.tcl]
 
 set corner [bench::corner]
 
-# Read the two codes of each polarity at 27 C and 3.3 V with both trims at zero
-puts "trim: reading the trim codes at 27 C and 3.3 V"
-# The slot is long enough for the reversal from +4032 to -4032 to settle.
-lassign [alaw::trim_words] small_positive small_negative large_positive large_negative
-set order [list $small_positive $small_negative $large_positive $large_negative]
-set readings [bench::sweep trim_read $order 3.3 27 0 0 3e-6]
+# Read the six trim words once at 27 C and 3.3 V with every trim at zero
+# In level order no step between neighbours passes 0.52 V, which settles in the 2 us slot.
+puts "trim: reading the trim words at 27 C and 3.3 V"
+set readings [bench::sweep trim_read [bench::by_level [alaw::ratio_words]] 3.3 27 {} 2e-6]
 dict for {word volts} $readings {
-    puts [format "trim: word 0x%02X reads %.3f mV" $word [expr {$volts * 1000}]]
+    puts [format "trim: word 0x%02X reads %.4f mV" $word [expr {$volts * 1000}]]
 }
-lassign [trim::solve $readings] gain_code offset_code gain offset
-puts [format "trim: gain %.5f, offset %.3f mV, GT %d, OT %d" $gain [expr {$offset * 1000}] $gain_code $offset_code]
 
-# Measure the 32 endpoints at the corner with the trim held
+# Solve the ratio code, then gain and offset on the readings moved by its effect
+lassign [trim::ratio_solve $readings] ratio_code ratio_error quotient
+puts [format "trim: quotient %.6f, ratio error %+.3f%%, RT %d" $quotient [expr {$ratio_error * 100}] $ratio_code]
+set corrected [trim::ratio_correct $readings $ratio_error $ratio_code]
+lassign [trim::solve $corrected] gain_code offset_code gain offset
+puts [format "trim: gain %.5f, offset %.3f mV, GT %d, OT %d" $gain [expr {$offset * 1000}] $gain_code $offset_code]
+set trims [dict create gain $gain_code offset $offset_code ratio $ratio_code]
+
+# Measure the 32 endpoints at the corner with the trims held
+# In level order the largest step is 0.47 V inside chord 7, settled in the 1.6 us slot.
 puts "trim: measuring the endpoints at [dict get $corner name]"
-set endpoints [bench::sweep trim_endpoints [bench::by_level [alaw::endpoints]] [dict get $corner avdd] [dict get $corner temp] $gain_code $offset_code 2e-6]
+set endpoints [bench::sweep trim_endpoints [bench::by_level [alaw::endpoints]] [dict get $corner avdd] [dict get $corner temp] $trims 1.6e-6]
 lassign [measure::worst_endpoint $endpoints] worst worst_word
 lassign [measure::worst_endpoint $endpoints 0.01] worst_1pct
 set zero [measure::code_zero $endpoints]
 puts [format "trim: worst endpoint 0x%02X at %.3f of its limit" $worst_word $worst]
 
+bench::figure ratio_code $ratio_code
+bench::figure ratio_error_pct [expr {$ratio_error * 100}]
 bench::figure gain_code $gain_code
 bench::figure offset_code $offset_code
 bench::figure untrimmed_gain $gain

@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below is a concrete case worked by hand, and its
-figures are hand estimates from the plan, not simulations. Each is covered by a bench or test of the project, whose
-figures stand in the README's results table. The first seven come from the first review of the plan
-and the last from a second review.
+The plan was reviewed before any circuit was drawn, and again after the first chain. R1 to R7 and S1 are concrete
+cases worked by hand from the plan, and their figures are hand estimates. R8 to R15 come from a review of the first
+chain, which ran its sign-off on a clean clone, fitted its mismatch samples and looked at its waveforms. R16 to R20
+come from a review of the three-trim plan, and the rows after them from a review of the changed plan as built. Each
+is covered by a bench or test of the project, whose figures stand in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -63,6 +64,91 @@ and the last from a second review.
        the level against 1.7%, and the rise from chord 6 step 15 to chord 7 step 0 has a sigma of about 74 units
        against a step of 32. Gain and offset trim cannot remove it, and the binding rows run without mismatch.
      - Puts about two dice in three outside endpoint_error.
-     - A third trim of the D1 to D2 current ratio, solved from chord 7's first and last steps. It is not built
-       yet and stands in the pending list.
+     - A third trim of the D1 to D2 current ratio, solved from chord 7's first and last steps (R13).
      - Project row ``endpoint_error_mismatch`` over 20 mismatch samples of ``trim``.
+   * - R8
+     - A clean-clone sign-off on 8 cores took 60 minutes and 310 CPU-minutes, and chain_tt and dnl stopped at their
+       40 and 30 minute limits.
+     - Blocks every landing.
+     - Each group of parallel units simulated as one multi-finger device, reltol 5e-4 with a retry at 1e-4, a switch
+       rail that does not dip so words hold 1.0 to 2 us, three clocks a word in the chain sequences, ``make`` on
+       the short sequence, and ``signoff run -j`` at the machine's core count. doc/notes/run_time.md gives each lever.
+     - The CI log's time of every bench, and a green clean-clone run.
+   * - R9
+     - GNU timeout put ngspice in a process group of its own, so a bench stopped by signoff left its simulator
+       running for half an hour.
+     - Turns one time-out into several.
+     - ``timeout --foreground``, which keeps ngspice in the bench's process group.
+     - ``tests/test_stop.tcl`` stops a bench's group and checks that its simulator ran in it and is gone.
+   * - R10
+     - stab and transimpedance took their AC and operating-point figures around states that converged only by
+       fallbacks.
+     - The figures may not describe the circuit.
+     - stab starts each operating point from a power-up transient's node voltages and fails when its output lies
+       more than 1 mV from the powered-up level, as psrr does. transimpedance seeds the converter with a nodeset and
+       prints no figure when an operating point's output common mode lies 50 mV from VOCM. bench::attempt fails any
+       operating point that converged only by the transient fallback.
+     - Benches ``stab``, ``psrr`` and ``transimpedance`` at every corner.
+   * - R11
+     - stab loaded the summing nodes with a 0.3 pF and 10 MOhm stand-in instead of the commutator, the cascode drains
+       and the return cascodes.
+     - The margin was unproven on the real loop.
+     - stab breaks the converter's loops inside the whole chain at chord 0 step 0 and chord 7 step 15 in both signs,
+       and each row takes the least margin of the four. transimpedance keeps its stand-in, which leaves out the
+       switches' and drains' code-dependent impedance, as its row says.
+     - Bench ``stab`` (rows ``stability_dm`` and ``stability_cm``).
+   * - R12
+     - At every chord change an idle branch's steer node at 2.1 V shared its charge with the tail, which jumped to
+       2.15 V, reverse biased the pair by 0.84 V and glitched the output by 80 mV.
+     - Reverse base-emitter stress, glitches, slow chord changes.
+     - The chord switches swing to a follower rail one switch VGS above 0.65 V, so idle steer nodes sit within
+       0.15 V of the tail (doc/notes/chord_source.md).
+     - Project rows ``tail_peak`` and ``hbt_vbe_min`` of bench ``chain`` at every corner.
+   * - R13
+     - Over 20 mismatch samples the quad's area ratio error ran from -10.9% to +8.3%, which put 18 samples outside the
+       endpoint limit after gain and offset trim.
+     - Two dice in three missed the endpoint limit.
+     - The ratio trim: a PMOS divider of 192 units between each step-DAC output and its diode sends a share of
+       (64 + n) h or (64 - n) h into V_E, set by RT[5:0] through the register. Its code is solved from the quotient
+       of chord 7's first and last steps, each the difference of the two signs.
+     - Project row ``endpoint_error_mismatch``, ``tests/test_ratio.tcl``, block bench
+       ``bench/blocks/ratio_trim_tb.sp``.
+   * - R14
+     - After the ratio error, each chord's gain error spread like a 1 uA unit of 2 to 3% sigma.
+     - A sample missed even with an ideal ratio trim.
+     - The unit grew from 10u/2u to 10u/10u, 0.78% sigma in a 100-seed Monte Carlo, keeping the tail's headroom.
+     - Project row ``endpoint_error_mismatch`` and stretch row ``endpoint_error_1pct`` over 20 samples, row
+       ``tail_headroom``.
+   * - R15
+     - ``make unit`` failed CI on any failing case, which invites deleting a failing case.
+     - Invites swapping a case for one that passes.
+     - tests/known_misses.txt lists known misses (none today), which print and do not fail. Any other failing case
+       fails the run.
+     - The runner's self-test on tests/cases/runner/, with a listed and an unlisted failing case.
+   * - R16
+     - The plan's sum with a halved unit spread gave 1.33 of the limit at slow_cold chord 6 step 0.
+     - Missed endpoint_error_mismatch by the plan's own sum.
+     - The unit spread came to 0.78% sigma (R14), and the ratio trim's half step to 0.26% of ratio, 0.11 of the limit
+       at chord 7 step 0.
+     - Project row ``endpoint_error_mismatch`` and stretch row ``endpoint_error_1pct``.
+   * - R17
+     - A D2 share of eps/(1 + eps) instead of -eps leaves 1.5% of ratio at eps = -10.9%.
+     - Missed the endpoint limit on half the dice.
+     - The solver gives round((eps/(1 + eps)) 192) for positive eps and -round(-eps 192) for negative eps.
+     - ``tests/test_ratio.tcl``: eps = -10.9% gives code -21 (a 10.9% D2 share) and +8.3% gives +15.
+   * - R18
+     - A share taken to AVSS moves the emitter node and drops the tail to 0.41 V at slow_cold.
+     - Missed tail_headroom.
+     - Every share goes into V_E, so the sink carries 128 h at every code.
+     - Bench ``levels`` at RT = 0, +31 and -32 prints the tail, the emitter shift and the buses' headroom.
+   * - R19
+     - Five bits cannot reach three sigma with a half step of 0.2 of the limit.
+     - Erodes margin or yield.
+     - RT has 6 bits with a step of 1/192, covering shares up to 16.1% of D1 and 16.7% of D2.
+     - The solver's range cases and the 20-sample trim run.
+   * - R20
+     - A separate zero-trim read pass would add a 32 us run to every trim sample.
+     - Erodes CI time.
+     - The six words are read once with every trim at zero, and the four gain-and-offset readings are corrected for
+       the ratio code's computed effect.
+     - The trim bench's time in the CI log.

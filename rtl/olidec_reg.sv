@@ -9,13 +9,16 @@ module olidec_reg (
     input  logic [7:0] pcm,
     input  logic [4:0] gain_trim_in,
     input  logic [4:0] offset_trim_in,
+    input  logic [5:0] ratio_trim_in,
     output logic       sign,
     output logic [6:0] weight,
     output logic [3:0] step,
     output logic       lead,
     output logic       half,
     output logic [4:0] gain_trim,
-    output logic [4:0] offset_trim
+    output logic [4:0] offset_trim,
+    output logic [4:0] ratio_pos,
+    output logic [5:0] ratio_neg
 );
 
     // Undo the even-bit inversion of the line code
@@ -34,6 +37,13 @@ module olidec_reg (
         return w;
     endfunction
 
+    // Split the two's complement ratio code into its D1 and D2 shares.
+    // The negation of -32 gives 6'b100000, the magnitude 32 that ratio_neg carries.
+    logic       ratio_negative;
+    logic [5:0] ratio_magnitude;
+    assign ratio_negative  = ratio_trim_in[5];
+    assign ratio_magnitude = -ratio_trim_in;
+
     // Register every output, so that all switches move on one edge.
     // Reset gives the smallest positive level (word 0xD5).
     always_ff @(posedge clk or negedge rst_n) begin
@@ -45,10 +55,14 @@ module olidec_reg (
             half        <= 1'b1;
             gain_trim   <= 5'd0;
             offset_trim <= 5'd0;
+            ratio_pos   <= 5'd0;
+            ratio_neg   <= 6'd0;
         end else begin
             half        <= 1'b1;
             gain_trim   <= gain_trim_in;
             offset_trim <= offset_trim_in;
+            ratio_pos   <= ratio_negative ? 5'd0 : ratio_trim_in[4:0];
+            ratio_neg   <= ratio_negative ? ratio_magnitude : 6'd0;
             if (load) begin
                 sign   <= decoded[7];
                 weight <= chord_weight(chord);

@@ -87,3 +87,14 @@ proc alaw::by_word {readings} {
 proc alaw::trim_words {} {
     return [list [encode 1 0 0] [encode 0 0 0] [encode 1 7 15] [encode 0 7 15]]
 }
+
+# The words that the ratio trim reads, both signs of each level
+proc alaw::ratio_words {} {
+    set words {}
+    foreach {chord step} {0 0 7 0 7 15} {
+        foreach sign {1 0} {
+            lappend words [encode $sign $chord $step]
+        }
+    }
+    return $words
+}

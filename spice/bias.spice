@@ -1,5 +1,5 @@
 * Bias distribution
-.subckt bias AVDD AVSS IBIN ISTEP IQUAD IOTA
+.subckt bias AVDD AVSS IBIN ISTEP IQUAD IOTA IRATIO
 
 * PMOS reference diode
 * The resistor drops the cascode gate below the mirror gate, which sets every
@@ -11,6 +11,10 @@ XCREF pmos_gate IBIN pmos_ref AVDD sg13_hv_pmos w=80u l=1u ng=8 $ cascode
 * Quad replica output
 XMQUAD quad_source pmos_gate AVDD AVDD sg13_hv_pmos w=80u l=2u ng=8 $ 10 uA copy
 XCQUAD IQUAD IBIN quad_source AVDD sg13_hv_pmos w=80u l=1u ng=8 $ cascode for output resistance
+
+* Ratio trim bias output
+XMRATIO ratio_source pmos_gate AVDD AVDD sg13_hv_pmos w=80u l=2u ng=8 $ 10 uA copy
+XCRATIO IRATIO IBIN ratio_source AVDD sg13_hv_pmos w=80u l=1u ng=8 $ cascode for output resistance
 
 * Converter bias output
 XMOTA ota_source pmos_gate AVDD AVDD sg13_hv_pmos w=80u l=2u ng=8 $ 10 uA copy

@@ -1,17 +1,28 @@
 # Chord source netlist
 
 set resistor_length 40u
-set unit "w=10u l=2u ng=2"
+# Unit of 1 uA
+# L = 10 um brings the unit's current spread to 0.8% sigma, a third of a 2 um unit's.
+set unit_width 10
+set unit_length 10u
+set unit_fingers 2
 set lines {}
 
 proc emit {text} {
     lappend ::lines $text
 }
 
+# Give the size of a mirror of count units as one multi-finger device
+# The layout draws the mirror as equal units. The kit's mismatch scales with 1/sqrt(w l),
+# so one wide device draws the spread of its units, and the chain runs several times faster.
+proc units {count} {
+    return "w=[expr {$count * $::unit_width}]u l=$::unit_length ng=[expr {$count * $::unit_fingers}]"
+}
+
 # Write the header
 emit "* Chord source"
 emit "* Typed out by spice/chord_source.tcl; change the script, not this file."
-emit ".subckt chord_source AVDD AVSS IREF K1 K1B K2 K2B K4 K4B K8 K8B K16 K16B K32 K32B K64 K64B GT0 GT0B GT1 GT1B GT2 GT2B GT3 GT3B GT4 GT4B TAIL RET IBOUT"
+emit ".subckt chord_source AVDD AVSS IREF K1 K1B K2 K2B K4 K4B K8 K8B K16 K16B K32 K32B K64 K64B GT0 GT0B GT1 GT1B GT2 GT2B GT3 GT3B GT4 GT4B TAIL RET IBOUT SWITCH_RAIL"
 
 # Add the input reference
 emit ""
@@ -68,10 +79,23 @@ emit "XCCOPYGATE copy_gate AVDD cap_cmim w=100u l=100u \$ 15 pF to AVDD, pole ne
 emit ""
 emit "* Unit mirror reference, ten units of 1 uA"
 emit "XRUNIT unit_cascode unit_gate AVSS rppd w=0.5u l=$resistor_length b=0 \$ mirror drain near 0.2 V"
-for {set i 1} {$i <= 10} {incr i} {
-    emit "XMREF$i unit_drain unit_gate AVSS AVSS sg13_hv_nmos $unit \$ 1 uA unit, moderate inversion for headroom"
-}
+emit "XMREF unit_drain unit_gate AVSS AVSS sg13_hv_nmos [units 10] \$ ten 1 uA units"
 emit "XCREF unit_gate unit_cascode unit_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 \$ cascode, same density as branches"
+
+# Add the switch rail
+# The chord switches' gates swing to a rail one switch VGS above 0.65 V, held by a follower.
+# An idle branch then dumps with its steer node near the tail level, so selecting it
+# shares no charge with the tail, and no steer node follows AVDD.
+emit ""
+emit "* Switch rail"
+emit "XMRAILSOURCE rail_source copy_gate AVDD AVDD sg13_hv_pmos w=80u l=2u ng=8 \$ copy of the trimmed reference, about 10 uA"
+emit "XCRAILSOURCE rail_gate sum_cascode rail_source AVDD sg13_hv_pmos w=80u l=1u ng=8 \$ cascode"
+emit "XMRAILFOLLOWER_REPLICA rail_gate rail_gate rail_replica AVSS sg13_hv_nmos w=5u l=1u \$ follower replica, 2 uA per um like the follower"
+emit "XMRAILSWITCH_REPLICA rail_replica rail_replica steer_replica AVSS sg13_hv_nmos w=10u l=0.45u \$ switch replica, 1 uA per um like every chord switch"
+emit "XRRAILSTEER steer_replica AVSS AVSS rppd w=0.5u l=130u b=0 \$ 65 kOhm, steer level near 0.65 V"
+emit "XMRAILFOLLOWER AVDD rail_gate SWITCH_RAIL AVSS sg13_hv_nmos w=10u l=1u ng=2 \$ follower, 20 uA"
+emit "XRRAILLOAD SWITCH_RAIL AVSS AVSS rppd w=0.5u l=155u b=0 \$ 77 kOhm, 20 uA of follower bias"
+emit "XCRAILDECOUPLE SWITCH_RAIL AVSS cap_cmim w=100u l=100u \$ 15 pF, holds the rail within 70 mV while two lines rise"
 
 # Add the chord branches
 set branches {
@@ -92,9 +116,7 @@ foreach {label target header} $branches {
     foreach k {1 2 4 8 16 32 64} {
         set drain ${prefix}${k}_drain
         set steer ${prefix}${k}_steer
-        for {set i 1} {$i <= $k} {incr i} {
-            emit "XM$label${k}_$i $drain unit_gate AVSS AVSS sg13_hv_nmos $unit \$ 1 uA unit"
-        }
+        emit "XM$label$k $drain unit_gate AVSS AVSS sg13_hv_nmos [units $k] \$ [expr {$k == 1 ? "one unit" : "$k units"}] of 1 uA"
         emit "XC$label$k $steer unit_cascode $drain AVSS sg13_hv_nmos w=[expr {20 * $k}]u l=1u ng=[expr {2 * $k}] \$ cascode, 20u per unit"
         set fingers [expr {max(1, $k / 8)}]
         emit "XS$label${k}ON $target K$k $steer AVSS sg13_hv_nmos w=${k}u l=0.45u ng=$fingers \$ selects k = $k"

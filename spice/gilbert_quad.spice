@@ -1,44 +1,44 @@
 * Gilbert gain cell
-.subckt gilbert_quad AVDD AVSS D1 D2 TAIL RET IBIAS CP CN
+.subckt gilbert_quad AVDD AVSS D1 D2 EMITTER TAIL RET IBIAS CP CN
 
 * Diodes D1 and D2
-XQD1_01 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 1 of 16, Nx=1 so each draws its own area
-XQD1_02 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 2 of 16, Nx=1 so each draws its own area
-XQD1_03 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 3 of 16, Nx=1 so each draws its own area
-XQD1_04 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 4 of 16, Nx=1 so each draws its own area
-XQD1_05 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 5 of 16, Nx=1 so each draws its own area
-XQD1_06 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 6 of 16, Nx=1 so each draws its own area
-XQD1_07 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 7 of 16, Nx=1 so each draws its own area
-XQD1_08 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 8 of 16, Nx=1 so each draws its own area
-XQD1_09 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 9 of 16, Nx=1 so each draws its own area
-XQD1_10 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 10 of 16, Nx=1 so each draws its own area
-XQD1_11 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 11 of 16, Nx=1 so each draws its own area
-XQD1_12 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 12 of 16, Nx=1 so each draws its own area
-XQD1_13 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 13 of 16, Nx=1 so each draws its own area
-XQD1_14 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 14 of 16, Nx=1 so each draws its own area
-XQD1_15 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 15 of 16, Nx=1 so each draws its own area
-XQD1_16 D1 D1 emitter AVSS npn13G2 Nx=1 $ diode D1, 16 of 16, Nx=1 so each draws its own area
-XQD2_01 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 1 of 16, Nx=1 so each draws its own area
-XQD2_02 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 2 of 16, Nx=1 so each draws its own area
-XQD2_03 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 3 of 16, Nx=1 so each draws its own area
-XQD2_04 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 4 of 16, Nx=1 so each draws its own area
-XQD2_05 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 5 of 16, Nx=1 so each draws its own area
-XQD2_06 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 6 of 16, Nx=1 so each draws its own area
-XQD2_07 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 7 of 16, Nx=1 so each draws its own area
-XQD2_08 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 8 of 16, Nx=1 so each draws its own area
-XQD2_09 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 9 of 16, Nx=1 so each draws its own area
-XQD2_10 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 10 of 16, Nx=1 so each draws its own area
-XQD2_11 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 11 of 16, Nx=1 so each draws its own area
-XQD2_12 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 12 of 16, Nx=1 so each draws its own area
-XQD2_13 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 13 of 16, Nx=1 so each draws its own area
-XQD2_14 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 14 of 16, Nx=1 so each draws its own area
-XQD2_15 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 15 of 16, Nx=1 so each draws its own area
-XQD2_16 D2 D2 emitter AVSS npn13G2 Nx=1 $ diode D2, 16 of 16, Nx=1 so each draws its own area
+XQD1_01 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 1 of 16, Nx=1 so each draws its own area
+XQD1_02 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 2 of 16, Nx=1 so each draws its own area
+XQD1_03 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 3 of 16, Nx=1 so each draws its own area
+XQD1_04 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 4 of 16, Nx=1 so each draws its own area
+XQD1_05 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 5 of 16, Nx=1 so each draws its own area
+XQD1_06 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 6 of 16, Nx=1 so each draws its own area
+XQD1_07 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 7 of 16, Nx=1 so each draws its own area
+XQD1_08 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 8 of 16, Nx=1 so each draws its own area
+XQD1_09 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 9 of 16, Nx=1 so each draws its own area
+XQD1_10 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 10 of 16, Nx=1 so each draws its own area
+XQD1_11 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 11 of 16, Nx=1 so each draws its own area
+XQD1_12 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 12 of 16, Nx=1 so each draws its own area
+XQD1_13 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 13 of 16, Nx=1 so each draws its own area
+XQD1_14 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 14 of 16, Nx=1 so each draws its own area
+XQD1_15 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 15 of 16, Nx=1 so each draws its own area
+XQD1_16 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 16 of 16, Nx=1 so each draws its own area
+XQD2_01 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 1 of 16, Nx=1 so each draws its own area
+XQD2_02 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 2 of 16, Nx=1 so each draws its own area
+XQD2_03 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 3 of 16, Nx=1 so each draws its own area
+XQD2_04 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 4 of 16, Nx=1 so each draws its own area
+XQD2_05 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 5 of 16, Nx=1 so each draws its own area
+XQD2_06 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 6 of 16, Nx=1 so each draws its own area
+XQD2_07 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 7 of 16, Nx=1 so each draws its own area
+XQD2_08 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 8 of 16, Nx=1 so each draws its own area
+XQD2_09 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 9 of 16, Nx=1 so each draws its own area
+XQD2_10 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 10 of 16, Nx=1 so each draws its own area
+XQD2_11 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 11 of 16, Nx=1 so each draws its own area
+XQD2_12 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 12 of 16, Nx=1 so each draws its own area
+XQD2_13 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 13 of 16, Nx=1 so each draws its own area
+XQD2_14 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 14 of 16, Nx=1 so each draws its own area
+XQD2_15 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 15 of 16, Nx=1 so each draws its own area
+XQD2_16 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 16 of 16, Nx=1 so each draws its own area
 
 * Emitter sink
 * The step DAC current follows IREF, which tracks 1/R, so this drop follows the
 * reference voltage rather than the resistor corner.
-XRE emitter AVSS AVSS rppd w=2u l=60u b=0 $ about 8 kOhm, 0.5 V at 64 uA
+XRE EMITTER AVSS AVSS rppd w=2u l=60u b=0 $ about 8 kOhm, 0.5 V at 64 uA
 
 * Pair Q3 and Q4
 XQ3_01 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 1 of 16, Nx=1 so each draws its own area

@@ -1,13 +1,11 @@
 * Olidec analog top
 
 .subckt olidec_dac AVDD AVSS DVDD IREF VOCM OUTP OUTN SIGN K1 K2 K4 K8 K16 K32 K64 Q0 Q1 Q2 Q3 LEAD HALF
-+ GT0 GT1 GT2 GT3 GT4 OT0 OT1 OT2 OT3 OT4
++ GT0 GT1 GT2 GT3 GT4 OT0 OT1 OT2 OT3 OT4 RTP0 RTP1 RTP2 RTP3 RTP4 RTN0 RTN1 RTN2 RTN3 RTN4 RTN5
 
 * level shifters, one for each decoded line
-* The chord shifters run from a filtered rail. A chord switch that selects or dumps its
-* branch is a follower from its gate, so ripple on the gate reaches the unit mirror.
-XRRAIL AVDD SWITCH_RAIL AVSS rppd w=0.5u l=200u b=0 $ 100 kOhm, the shifters draw no static current
-XCRAIL SWITCH_RAIL AVSS cap_cmim w=100u l=100u $ 15 pF, pole near 100 kHz, 75 mV dip at a chord change
+* The chord shifters run from the chord source's switch rail, a follower near 1.7 V, so
+* every chord switch steers with its steer node near the tail level.
 XLSSIGN DVDD AVDD AVSS SIGN S SB level_shifter
 XLSK1 DVDD SWITCH_RAIL AVSS K1 K1_H K1_L level_shifter
 XLSK2 DVDD SWITCH_RAIL AVSS K2 K2_H K2_L level_shifter
@@ -32,17 +30,29 @@ XLSOT1 DVDD AVDD AVSS OT1 OT1_H OT1_L level_shifter
 XLSOT2 DVDD AVDD AVSS OT2 OT2_H OT2_L level_shifter
 XLSOT3 DVDD AVDD AVSS OT3 OT3_H OT3_L level_shifter
 XLSOT4 DVDD AVDD AVSS OT4 OT4_H OT4_L level_shifter
+XLSRTP0 DVDD AVDD AVSS RTP0 RTP0_H RTP0_L level_shifter
+XLSRTP1 DVDD AVDD AVSS RTP1 RTP1_H RTP1_L level_shifter
+XLSRTP2 DVDD AVDD AVSS RTP2 RTP2_H RTP2_L level_shifter
+XLSRTP3 DVDD AVDD AVSS RTP3 RTP3_H RTP3_L level_shifter
+XLSRTP4 DVDD AVDD AVSS RTP4 RTP4_H RTP4_L level_shifter
+XLSRTN0 DVDD AVDD AVSS RTN0 RTN0_H RTN0_L level_shifter
+XLSRTN1 DVDD AVDD AVSS RTN1 RTN1_H RTN1_L level_shifter
+XLSRTN2 DVDD AVDD AVSS RTN2 RTN2_H RTN2_L level_shifter
+XLSRTN3 DVDD AVDD AVSS RTN3 RTN3_H RTN3_L level_shifter
+XLSRTN4 DVDD AVDD AVSS RTN4 RTN4_H RTN4_L level_shifter
+XLSRTN5 DVDD AVDD AVSS RTN5 RTN5_H RTN5_L level_shifter
 
 * bias distribution
-XBIAS AVDD AVSS IBIN ISTEP IQUAD IOTA bias
+XBIAS AVDD AVSS IBIN ISTEP IQUAD IOTA IRATIO bias
 
 * chord source
 XCHORD AVDD AVSS IREF K1_H K1_L K2_H K2_L K4_H K4_L K8_H K8_L K16_H K16_L K32_H K32_L K64_H K64_L
-+ GT0_H GT0_L GT1_H GT1_L GT2_H GT2_L GT3_H GT3_L GT4_H GT4_L TAIL RET IBIN chord_source
++ GT0_H GT0_L GT1_H GT1_L GT2_H GT2_L GT3_H GT3_L GT4_H GT4_L TAIL RET IBIN SWITCH_RAIL chord_source
 
 * drawn core
-XCORE AVDD AVSS ISTEP IQUAD TAIL RET SP SN HALF_H HALF_L Q0_H Q0_L Q1_H Q1_L Q2_H Q2_L Q3_H Q3_L
-+ LEAD_H LEAD_L S SB olidec_core
+XCORE AVDD AVSS ISTEP IQUAD IRATIO TAIL RET SP SN HALF_H HALF_L Q0_H Q0_L Q1_H Q1_L Q2_H Q2_L Q3_H Q3_L
++ LEAD_H LEAD_L S SB RTP0_H RTP0_L RTP1_H RTP1_L RTP2_H RTP2_L RTP3_H RTP3_L RTP4_H RTP4_L
++ RTN0_H RTN0_L RTN1_H RTN1_L RTN2_H RTN2_L RTN3_H RTN3_L RTN4_H RTN4_L RTN5_H RTN5_L olidec_core
 
 * I/V converter
 XIV AVDD AVSS SP SN OUTP OUTN VOCM IOTA OT0_H OT0_L OT1_H OT1_L OT2_H OT2_L OT3_H OT3_L OT4_H OT4_L

@@ -1,23 +1,25 @@
 # Step DAC netlist
 
 set resistor_length 60u
-set mirror "w=2u l=6u"
-set cascode "w=2u l=1u"
 set lines {}
 
 proc emit {text} {
     lappend ::lines $text
 }
 
-# Add cascoded cells
+# Add a group of cascoded cells as one mirror and one cascode
+# The layout draws the group as equal 0.5 uA cells with their mirror drains joined, so
+# the group is one multi-finger device here. The kit's mismatch scales with 1/sqrt(w l),
+# so one wide device draws the spread of its cells, and the chain runs several times faster.
 proc cells {name count drain label} {
-    set node [string tolower $name]
+    # Name the shared drain apart from the ports, since SPICE names ignore case.
+    set node [string tolower $name]_drain
+    set what [expr {$count == 1 ? "one cell" : "$count cells"}]
+    set width [expr {2 * $count}]
     emit ""
     emit "* $label"
-    for {set i 1} {$i <= $count} {incr i} {
-        emit "XM$name$i $node$i gate AVDD AVDD sg13_hv_pmos $::mirror \$ 0.5 uA cell, L=6u for output resistance"
-        emit "XC$name$i $drain IBIAS $node$i AVDD sg13_hv_pmos $::cascode \$ cascode, short L for headroom"
-    }
+    emit "XM$name $node gate AVDD AVDD sg13_hv_pmos w=${width}u l=6u ng=$count \$ $what of 0.5 uA, L=6u for output resistance"
+    emit "XC$name $drain IBIAS $node AVDD sg13_hv_pmos w=${width}u l=1u ng=$count \$ cascode of the $what, short L for headroom"
 }
 
 # Write the header
@@ -31,10 +33,8 @@ emit "* Reference diode"
 emit "* The resistor drops the cascode gate below the mirror gate so that every"
 emit "* mirror device sees the same source-drain voltage as the reference."
 emit "XRREF gate IBIAS AVSS rppd w=0.5u l=$resistor_length b=0 \$ sets mirror source-drain voltage near 0.4 V"
-for {set i 1} {$i <= 20} {incr i} {
-    emit "XMREF$i ref$i gate AVDD AVDD sg13_hv_pmos $mirror \$ unit of 0.5 uA, 20 units for 10 uA"
-    emit "XCREF$i gate IBIAS ref$i AVDD sg13_hv_pmos $cascode \$ unit cascode, matches cell cascodes"
-}
+emit "XMREF reference gate AVDD AVDD sg13_hv_pmos w=40u l=6u ng=20 \$ 20 cells of 0.5 uA for 10 uA"
+emit "XCREF gate IBIAS reference AVDD sg13_hv_pmos w=40u l=1u ng=20 \$ cascode of the 20 cells, matches the cell cascodes"
 
 # Add the fixed cells
 cells FIXONE 64 D1 "Fixed cells into D1"

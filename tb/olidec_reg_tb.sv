@@ -10,10 +10,13 @@ module olidec_reg_tb;
     logic [7:0] pcm = 8'h00;
     logic [4:0] gain_trim_in = 5'd0;
     logic [4:0] offset_trim_in = 5'd0;
+    logic [5:0] ratio_trim_in = 6'b111011;
     logic       sign, lead, half;
     logic [6:0] weight;
     logic [3:0] step;
     logic [4:0] gain_trim, offset_trim;
+    logic [4:0] ratio_pos;
+    logic [5:0] ratio_neg;
     int         failures = 0;
 
     olidec_reg dut (.*);
@@ -30,6 +33,7 @@ module olidec_reg_tb;
 
     initial begin
         // Check the reset state, the smallest positive level
+        // The ratio code is -5 during reset, so that a ratio register without reset shows.
         #12;
         expect_equal("reset sign", sign, 1);
         expect_equal("reset weight", weight, 7'b0000001);
@@ -38,7 +42,10 @@ module olidec_reg_tb;
         expect_equal("reset half", half, 1);
         expect_equal("reset gain trim", gain_trim, 0);
         expect_equal("reset offset trim", offset_trim, 0);
-        if ($isunknown({sign, weight, step, lead, half, gain_trim, offset_trim})) begin
+        expect_equal("reset ratio pos", ratio_pos, 0);
+        expect_equal("reset ratio neg", ratio_neg, 0);
+        // Icarus 13 gives 1 for $isunknown of this 35-bit concatenation with every bit known, so the check is split.
+        if ($isunknown({sign, weight, step, lead, half, gain_trim, offset_trim}) || $isunknown({ratio_pos, ratio_neg})) begin
             failures++;
             $display("FAIL an output is unknown after reset");
         end
@@ -65,6 +72,22 @@ module olidec_reg_tb;
             expect_equal($sformatf("word %02h lead", word), lead, chord != 0);
             expect_equal($sformatf("word %02h gain trim", word), gain_trim, word[4:0]);
             expect_equal($sformatf("word %02h offset trim", word), offset_trim, inverted);
+        end
+
+        // Check every ratio code, held until the clock edge and then split by sign
+        for (int code = -32; code < 32; code++) begin
+            logic [4:0] held_pos;
+            logic [5:0] held_neg;
+            @(negedge clk);
+            held_pos = ratio_pos;
+            held_neg = ratio_neg;
+            ratio_trim_in = 6'(code);
+            #1;
+            expect_equal($sformatf("ratio code %0d pos before the edge", code), ratio_pos, held_pos);
+            expect_equal($sformatf("ratio code %0d neg before the edge", code), ratio_neg, held_neg);
+            @(negedge clk);
+            expect_equal($sformatf("ratio code %0d pos", code), ratio_pos, code >= 0 ? code : 0);
+            expect_equal($sformatf("ratio code %0d neg", code), ratio_neg, code < 0 ? -code : 0);
         end
 
         // Hold the word while LOAD is low

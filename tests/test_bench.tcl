@@ -16,3 +16,10 @@ case "the stop time stays at 84u" {lindex [regexp -inline {tran \S+ (\S+)} [benc
 case "a deck without a largest step fails" {
     bench::finer_step "* bench\n.control\ntran 50n 84u\n.endc\n"
 } {error: *no transient with a largest step}
+case "the tighter retry sets reltol 1e-4 ahead of the control block" {
+    regexp -inline {\.option reltol = 1e-4\n\.control} [bench::tighter_tolerance $deck]
+} {{.option reltol = 1e-4
+.control}}
+case "a deck without a control block fails the tighter retry" {
+    bench::tighter_tolerance "* bench\ntran 50n 84u\n"
+} {error: *no control block}

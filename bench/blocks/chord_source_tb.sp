@@ -1,6 +1,29 @@
 * Chord source block bench
-* Prints the tail and return currents of every chord weight, their ratio
-* errors, the gain trim and the supply current at k = 1 and k = 64.
+
+* Figures and targets
+* switch_rail_v: the block's SWITCH_RAIL output, 1.3 to 1.65 V.
+* unit_ua, unit_error_pct: tail current at k = 1, 0.5 V on the tail and GT = 0, and its error
+* against IREF/10, within 3%, a quarter of the gain trim's range.
+* ratio_error_k*_pct: tail current at k = 2 to 64 against k times the unit, within 0.5%. A chord
+* boundary's DNL reaches half a step of the finer chord at about 1.5%, which the quad and the
+* step DAC share.
+* return_error_max_pct: largest difference of the return from the tail over the seven weights,
+* within 1%, which the converter's common-mode loop takes up.
+* tail_drop_k64_pct: change of the k = 64 tail current from 0.5 V to 0.45 V, the tail_headroom
+* row's level, within 0.1%.
+* vds_margin_mirror_k64_v, vds_margin_cascode_k64_v: VDS above VDSAT of the k = 64 mirror and
+* cascode at 0.45 V, at least 0.05 V.
+* steer_idle_v, steer_selected_v: the k = 64 steer node while dumped and while selected. The idle
+* level stays within 0.3 V of the selected one, so that selecting a branch shares little charge
+* with the tail.
+* gain_trim_error_m16_pct, gain_trim_error_p15_pct: gain at GT = -16 and +15 against 1 + 0.008 GT,
+* within 0.2%, a quarter of a trim step.
+* supply_k1_ua, supply_k64_ua: the block's AVDD current, for the power budget. They differ by the
+* 126 uA that k = 64 sends to the tail and the return rather than to AVDD, and have no target of
+* their own.
+* bad_points: operating points whose tail is not within 10% of k IREF/10, whose return is not within
+* 10% of the tail, or whose switch rail lies outside 1.0 to 2.0 V, 0. The other figures are
+* printed only when it is 0.
 
 .param vdd=3.3
 .lib cornerMOShv.lib mos_tt
@@ -13,8 +36,16 @@
 VAVDD AVDD 0 {vdd}
 VAMPSUPPLY AVDD AVDDBLOCK 0
 
-* Reference current with 1 GOhm to AVDD
-IREF AVDD IREF 10u
+* Reference current
+* The macro makes IREF as a bandgap voltage across an rppd, so every current of the chain
+* follows 1/R. The bench's currents are copies of the same reference, so that a resistor
+* corner moves the block's resistor drops as it does in the macro.
+VBANDGAP bandgap 0 1.2
+XRREF bandgap reference_sense 0 rppd w=1u l=466.8u b=0 $ 10 uA at 1.2 V, the fixture's reference resistor
+VREFSENSE reference_sense 0 0
+
+* Reference into IREF with 1 GOhm to AVDD
+FREF AVDD IREF VREFSENSE 1
 RREF AVDD IREF 1G
 
 * Tail held by a bench source used as an ammeter
@@ -24,23 +55,28 @@ VTAIL TAIL 0 0.5
 VRET AVDD RET 1.0
 VIBOUT AVDD IBOUT 1.0
 
-* Chord lines, one high at a time
-VK1 K1 0 {vdd}
-VK1B K1B 0 0
-VK2 K2 0 0
-VK2B K2B 0 {vdd}
-VK4 K4 0 0
-VK4B K4B 0 {vdd}
-VK8 K8 0 0
-VK8B K8B 0 {vdd}
-VK16 K16 0 0
-VK16B K16B 0 {vdd}
-VK32 K32 0 0
-VK32B K32B 0 {vdd}
-VK64 K64 0 0
-VK64B K64B 0 {vdd}
+* Chord lines
+* In the macro the chord level shifters run from SWITCH_RAIL, so each line swings from AVSS
+* to the rail. Each line here is a VCVS of gain 1 or 0 from the block's own rail. It follows
+* the rail at every corner and draws no current, as a shifter output draws none at DC, so the
+* rail keeps the load of the macro. One weight is selected at a time.
+EK1 K1 0 SWITCH_RAIL 0 1
+EKB1 K1B 0 SWITCH_RAIL 0 0
+EK2 K2 0 SWITCH_RAIL 0 0
+EKB2 K2B 0 SWITCH_RAIL 0 1
+EK4 K4 0 SWITCH_RAIL 0 0
+EKB4 K4B 0 SWITCH_RAIL 0 1
+EK8 K8 0 SWITCH_RAIL 0 0
+EKB8 K8B 0 SWITCH_RAIL 0 1
+EK16 K16 0 SWITCH_RAIL 0 0
+EKB16 K16B 0 SWITCH_RAIL 0 1
+EK32 K32 0 SWITCH_RAIL 0 0
+EKB32 K32B 0 SWITCH_RAIL 0 1
+EK64 K64 0 SWITCH_RAIL 0 0
+EKB64 K64B 0 SWITCH_RAIL 0 1
 
-* Gain trim at zero (GT4 low, all other bits low)
+* Gain trim lines at GT = 0
+* Their level shifters run from AVDD. GT4B high is the offset-binary zero.
 VGT0 GT0 0 0
 VGT0B GT0B 0 {vdd}
 VGT1 GT1 0 0
@@ -53,93 +89,142 @@ VGT4 GT4 0 0
 VGT4B GT4B 0 {vdd}
 
 XDUT AVDDBLOCK 0 IREF K1 K1B K2 K2B K4 K4B K8 K8B K16 K16B K32 K32B K64 K64B
-+ GT0 GT0B GT1 GT1B GT2 GT2B GT3 GT3B GT4 GT4B TAIL RET IBOUT chord_source
++ GT0 GT0B GT1 GT1B GT2 GT2B GT3 GT3B GT4 GT4B TAIL RET IBOUT SWITCH_RAIL chord_source
 
 .control
 set num_threads=1
-echo "reading the supply"
-op
+
+* Keep the results in the constant plot, since each analysis plot is destroyed after
+* reading, so that a failed analysis leaves nothing earlier to read.
 setplot const
-let vdd = op1.v(avdd)
-destroy op1
-let runs = 0
-let unit = vector(1)
-let tail_trim_zero = vector(1)
-let gain_trim_error_minus16 = vector(1)
-let gain_trim_error_plus15 = vector(1)
-let tail_drop_k64 = vector(1)
-let tail_k64_high = vector(1)
-let vds_margin_mirror_k64 = vector(1)
-let vds_margin_cascode_k64 = vector(1)
+let bad_points = 0
+let vdd = 0
+let reference = 0
+let unit = 0
+let rail_level = 0
+let ratio = vector(7)
+let return_error = vector(7)
+let tail_k64_high = 0
+let tail_drop = 0
+let margin_mirror = 0
+let margin_cascode = 0
+let steer_idle = 0
+let steer_selected = 0
+let supply_k1 = 0
+let supply_k64 = 0
+let tail_trim_zero = 0
+let trim_error_m16 = 0
+let trim_error_p15 = 0
+
+* Supply of the corner
+op
+let vdd = v(avdd)
+let reference = i(vrefsense)
+destroy all
 
 * Sweep the chord weights at two tail voltages
 * Ratios are taken against k = 1 at 0.5 V.
 foreach vt 0.5 0.45
- alter vtail dc = $vt
- foreach k 1 2 4 8 16 32 64
-  foreach j 1 2 4 8 16 32 64
-   alter vk$j dc = 0
-   alter vk{$j}b dc = vdd
+  alter vtail dc = $vt
+  let index = 0
+  foreach k 1 2 4 8 16 32 64
+    foreach j 1 2 4 8 16 32 64
+      alter ek$j gain = 0
+      alter ekb$j gain = 1
+    end
+    alter ek$k gain = 1
+    alter ekb$k gain = 0
+    echo "chord_source_tb: tail at $vt V, k = $k"
+    op
+    let itail = -i(vtail)
+    let iret = i(vret)
+    let rail = v(switch_rail)
+    let bad_points = bad_points + (abs(itail/($k*reference/10) - 1) gt 0.1) + (abs(iret/itail - 1) gt 0.1)
+    let bad_points = bad_points + (rail lt 1.0) + (rail gt 2.0)
+    if $vt = 0.5
+      if $k = 1
+        let unit = itail
+        let rail_level = rail
+        let supply_k1 = i(vampsupply)
+        let steer_idle = v(xdut.tail64_steer)
+      end
+      if $k = 64
+        let tail_k64_high = itail
+        let supply_k64 = i(vampsupply)
+        let steer_selected = v(xdut.tail64_steer)
+      end
+      let ratio[index] = itail/($k*unit) - 1
+      let return_error[index] = iret/itail - 1
+    else
+      if $k = 64
+        let tail_drop = itail/tail_k64_high - 1
+        let margin_mirror = @n.xdut.xmtail64.nsg13_hv_nmos[vds] - @n.xdut.xmtail64.nsg13_hv_nmos[vdss]
+        let margin_cascode = @n.xdut.xctail64.nsg13_hv_nmos[vds] - @n.xdut.xctail64.nsg13_hv_nmos[vdss]
+      end
+    end
+    destroy all
+    let index = index + 1
   end
-  alter vk$k dc = vdd
-  alter vk{$k}b dc = 0
-  op
-  let itail = -i(vtail)
-  let iret = i(vret)
-  if $k = 1
-   if $vt = 0.5
-    let unit[0] = itail
-   end
-  end
-  if $k = 64
-   if $vt = 0.5
-    let tail_k64_high[0] = itail
-   else
-    let tail_drop_k64[0] = itail/tail_k64_high - 1
-    let vds_margin_mirror_k64[0] = @n.xdut.xmtail64_1.nsg13_hv_nmos[vds] - @n.xdut.xmtail64_1.nsg13_hv_nmos[vdss]
-    let vds_margin_cascode_k64[0] = @n.xdut.xctail64.nsg13_hv_nmos[vds] - @n.xdut.xctail64.nsg13_hv_nmos[vdss]
-   end
-  end
-  let ratio_error = itail/($k*unit) - 1
-  let ret_error = iret/itail - 1
-  let supply = -i(vavdd) + itail
-  let block_supply = i(vampsupply)
-  echo "tail $vt V, k = $k"
-  print itail ratio_error ret_error supply block_supply
-  let runs = runs + 1
-  destroy op1
- end
 end
 
-* Set k = 1 again at 0.5 V for the trim
+* Gain trim at k = 1 and 0.5 V
 alter vtail dc = 0.5
-alter vk64 dc = 0
-alter vk64b dc = vdd
-alter vk1 dc = vdd
-alter vk1b dc = 0
+alter ek64 gain = 0
+alter ekb64 gain = 1
+alter ek1 gain = 1
+alter ekb1 gain = 0
+echo "chord_source_tb: gain trim at GT = 0"
 op
-let tail_trim_zero[0] = -i(vtail)
-destroy op1
-echo "gain trim at GT = -16"
+let tail_trim_zero = -i(vtail)
+let bad_points = bad_points + (abs(tail_trim_zero/(reference/10) - 1) gt 0.1)
+destroy all
+echo "chord_source_tb: gain trim at GT = -16"
 alter vgt4 dc = vdd
 alter vgt4b dc = 0
 op
-let gain_trim_error_minus16[0] = (-i(vtail)/tail_trim_zero) - (1 - 0.008*16)
-destroy op1
-echo "gain trim at GT = +15"
+let trim_error_m16 = -i(vtail)/tail_trim_zero - (1 - 0.008*16)
+let bad_points = bad_points + (abs(trim_error_m16) gt 0.05)
+destroy all
+echo "chord_source_tb: gain trim at GT = +15"
 alter vgt4 dc = 0
 alter vgt4b dc = vdd
 foreach b 0 1 2 3
- alter vgt$b dc = vdd
- alter vgt{$b}b dc = 0
+  alter vgt$b dc = vdd
+  alter vgt{$b}b dc = 0
 end
 op
-let gain_trim_error_plus15[0] = (-i(vtail)/tail_trim_zero) - (1 + 0.008*15)
-destroy op1
-let runs = runs + 3
-setplot const
-print runs
-print tail_trim_zero gain_trim_error_minus16 gain_trim_error_plus15 tail_drop_k64
-print vds_margin_mirror_k64 vds_margin_cascode_k64
+let trim_error_p15 = -i(vtail)/tail_trim_zero - (1 + 0.008*15)
+let bad_points = bad_points + (abs(trim_error_p15) gt 0.05)
+destroy all
+
+* Figures
+print bad_points
+if bad_points = 0
+  let switch_rail_v = rail_level
+  let unit_ua = 1e6*unit
+  let unit_error_pct = 100*(unit/(reference/10) - 1)
+  let ratio_error_k2_pct = 100*ratio[1]
+  let ratio_error_k4_pct = 100*ratio[2]
+  let ratio_error_k8_pct = 100*ratio[3]
+  let ratio_error_k16_pct = 100*ratio[4]
+  let ratio_error_k32_pct = 100*ratio[5]
+  let ratio_error_k64_pct = 100*ratio[6]
+  let return_error_max_pct = 100*vecmax(abs(return_error))
+  let tail_drop_k64_pct = 100*tail_drop
+  let vds_margin_mirror_k64_v = margin_mirror
+  let vds_margin_cascode_k64_v = margin_cascode
+  let steer_idle_v = steer_idle
+  let steer_selected_v = steer_selected
+  let gain_trim_error_m16_pct = 100*trim_error_m16
+  let gain_trim_error_p15_pct = 100*trim_error_p15
+  let supply_k1_ua = 1e6*supply_k1
+  let supply_k64_ua = 1e6*supply_k64
+  print switch_rail_v unit_ua unit_error_pct
+  print ratio_error_k2_pct ratio_error_k4_pct ratio_error_k8_pct ratio_error_k16_pct ratio_error_k32_pct ratio_error_k64_pct
+  print return_error_max_pct tail_drop_k64_pct vds_margin_mirror_k64_v vds_margin_cascode_k64_v
+  print steer_idle_v steer_selected_v gain_trim_error_m16_pct gain_trim_error_p15_pct supply_k1_ua supply_k64_ua
+else
+  echo "chord_source_tb: an operating point left its intended state, no figures"
+end
 .endc
 .end

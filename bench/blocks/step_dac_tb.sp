@@ -1,6 +1,20 @@
 * Step DAC block bench
-* Prints the diode currents, the modulation index error, its step error
-* across all 64 codes and the smallest cell saturation margin.
+
+* The outputs drive a stand-in of the quad's diodes, 16 npn13G2 a side on an 8 kOhm emitter
+* sink. Each operating point steers n cells of 0.5 uA to D1, for x = (I(D1) - I(D2))/(I(D1) + I(D2)).
+
+* Figures and targets
+* i_d1_n*_ua, i_d2_n*_ua: diode currents at n = 1, 33 and 63, (64 + n) and (64 - n) times
+* IBIAS/20, 0.5 uA at 10 uA.
+* x_error_n*: x against n/64 at n = 1, 33 and 63.
+* x_error_max: largest x error over the 64 codes, within 0.002, an eighth of a step of x.
+* x_error_of_level_max: largest x error as a share of n/64 for n = 1 to 63, within 0.5%, a third
+* of the 1.5% endpoint row.
+* dnl_x_max: largest step of x against 1/64, within 0.05 of a step.
+* vds_margin_min_v: smallest VDS above VDSAT of every mirror and cascode at n = 0 and 63, at
+* least 0.05 V.
+* bad_points: operating points whose diode currents do not sum to 6.4 IBIAS within 10%, 0. The other
+* figures are printed only when it is 0.
 
 .param vdd=3.3
 .lib cornerMOShv.lib mos_tt
@@ -12,8 +26,16 @@
 * Supply
 VAVDD AVDD 0 {vdd}
 
+* Reference current
+* The macro makes IREF as a bandgap voltage across an rppd, so every current of the chain
+* follows 1/R. The bench's currents are copies of the same reference, so that a resistor
+* corner moves the block's resistor drops as it does in the macro.
+VBANDGAP bandgap 0 1.2
+XRREF bandgap reference_sense 0 rppd w=1u l=466.8u b=0 $ 10 uA at 1.2 V, the fixture's reference resistor
+VREFSENSE reference_sense 0 0
+
 * Bias current pulled out of IBIAS
-IBIAS IBIAS 0 10u
+FBIAS IBIAS 0 VREFSENSE 1
 RBIAS IBIAS 0 1G
 
 * Controls from DC sources at 0 or AVDD
@@ -37,56 +59,66 @@ VAMPONE D1 DIODEONE 0
 VAMPTWO D2 DIODETWO 0
 
 * Diode stand-in of the gain cell, 16 parallel instances a side
-XQONE1 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE2 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE3 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE4 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE5 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE6 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE7 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE8 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE9 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE10 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE11 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE12 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE13 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE14 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE15 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQONE16 DIODEONE DIODEONE VE 0 npn13G2 Nx=1
-XQTWO1 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO2 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO3 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO4 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO5 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO6 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO7 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO8 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO9 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO10 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO11 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO12 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO13 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO14 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO15 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
-XQTWO16 DIODETWO DIODETWO VE 0 npn13G2 Nx=1
+XQONE1 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE2 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE3 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE4 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE5 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE6 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE7 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE8 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE9 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE10 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE11 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE12 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE13 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE14 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE15 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQONE16 DIODEONE DIODEONE VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO1 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO2 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO3 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO4 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO5 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO6 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO7 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO8 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO9 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO10 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO11 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO12 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO13 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO14 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO15 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
+XQTWO16 DIODETWO DIODETWO VE 0 npn13G2 Nx=1 $ one quad diode device
 
 * Emitter sink of about 8 kOhm
-XRE VE 0 0 rppd w=2u l=61u b=0
+XRE VE 0 0 rppd w=2u l=60u b=0 $ the quad's emitter sink
 
 .control
 set num_threads=1
-* Read the supply of the corner
-op
+
+* Keep the results in the constant plot, since each analysis plot is destroyed after
+* reading, so that a failed analysis leaves nothing earlier to read.
 setplot const
-let vdd = op1.v(avdd)
-destroy op1
+let vdd = 0
+let bad_points = 0
+let code = 0
 let xerr = vector(64)
 let xval = vector(64)
 let ione = vector(64)
 let itwo = vector(64)
 let margin = 10
-let code = 0
-echo "sweeping 64 codes"
+let v_e = 0
+let v_ibias = 0
+
+* Supply of the corner
+op
+let vdd = v(avdd)
+destroy all
+
+* Sweep the 64 codes
+echo "step_dac_tb: sweeping 64 codes"
 foreach lead 0 1
  foreach q3 0 1
   foreach q2 0 1
@@ -111,7 +143,20 @@ foreach lead 0 1
       let itwo[n] = i(vamptwo)
       let xval[n] = (i(vampone) - i(vamptwo))/(i(vampone) + i(vamptwo))
       let xerr[n] = xval[n] - n/64
-      destroy op1
+      let bad_points = bad_points + (abs((i(vampone) + i(vamptwo))/(6.4*i(vrefsense)) - 1) gt 0.1)
+
+      * Cell margins at n = 0 and n = 63
+      if (n = 0) | (n = 63)
+        foreach device xmref xcref xmfixone xcfixone xmfixtwo xcfixtwo xmhalf xchalf xmq0 xcq0 xmq1 xcq1 xmq2 xcq2 xmq3 xcq3 xmlead xclead
+          let m = @n.xdut.{$device}.nsg13_hv_pmos[vds] - @n.xdut.{$device}.nsg13_hv_pmos[vdss]
+          let margin = margin + (m - margin)*(m lt margin)
+        end
+      end
+      if n = 63
+        let v_e = v(ve)
+        let v_ibias = v(ibias)
+      end
+      destroy all
       let code = code + 1
      end
     end
@@ -119,197 +164,38 @@ foreach lead 0 1
   end
  end
 end
-echo "codes done"
-* Check saturation margins at the last code (n = 63) and at n = 0
-echo "checking cell margins"
-op
- let m = @n.xdut.xmref1.nsg13_hv_pmos[vds] - @n.xdut.xmref1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcref1.nsg13_hv_pmos[vds] - @n.xdut.xcref1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmfixone1.nsg13_hv_pmos[vds] - @n.xdut.xmfixone1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcfixone1.nsg13_hv_pmos[vds] - @n.xdut.xcfixone1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmfixtwo1.nsg13_hv_pmos[vds] - @n.xdut.xmfixtwo1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcfixtwo1.nsg13_hv_pmos[vds] - @n.xdut.xcfixtwo1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmhalf1.nsg13_hv_pmos[vds] - @n.xdut.xmhalf1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xchalf1.nsg13_hv_pmos[vds] - @n.xdut.xchalf1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmq01.nsg13_hv_pmos[vds] - @n.xdut.xmq01.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcq01.nsg13_hv_pmos[vds] - @n.xdut.xcq01.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmq11.nsg13_hv_pmos[vds] - @n.xdut.xmq11.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcq11.nsg13_hv_pmos[vds] - @n.xdut.xcq11.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmq21.nsg13_hv_pmos[vds] - @n.xdut.xmq21.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcq21.nsg13_hv_pmos[vds] - @n.xdut.xcq21.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmq31.nsg13_hv_pmos[vds] - @n.xdut.xmq31.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcq31.nsg13_hv_pmos[vds] - @n.xdut.xcq31.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmlead1.nsg13_hv_pmos[vds] - @n.xdut.xmlead1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xclead1.nsg13_hv_pmos[vds] - @n.xdut.xclead1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
-alter vhalf dc = 0
-alter vhalfb dc = vdd
-alter vq0 dc = 0
-alter vq0b dc = vdd
-alter vq1 dc = 0
-alter vq1b dc = vdd
-alter vq2 dc = 0
-alter vq2b dc = vdd
-alter vq3 dc = 0
-alter vq3b dc = vdd
-alter vlead dc = 0
-alter vleadb dc = vdd
-op
- let m = @n.xdut.xmref1.nsg13_hv_pmos[vds] - @n.xdut.xmref1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcref1.nsg13_hv_pmos[vds] - @n.xdut.xcref1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmfixone1.nsg13_hv_pmos[vds] - @n.xdut.xmfixone1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcfixone1.nsg13_hv_pmos[vds] - @n.xdut.xcfixone1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmfixtwo1.nsg13_hv_pmos[vds] - @n.xdut.xmfixtwo1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcfixtwo1.nsg13_hv_pmos[vds] - @n.xdut.xcfixtwo1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmhalf1.nsg13_hv_pmos[vds] - @n.xdut.xmhalf1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xchalf1.nsg13_hv_pmos[vds] - @n.xdut.xchalf1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmq01.nsg13_hv_pmos[vds] - @n.xdut.xmq01.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcq01.nsg13_hv_pmos[vds] - @n.xdut.xcq01.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmq11.nsg13_hv_pmos[vds] - @n.xdut.xmq11.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcq11.nsg13_hv_pmos[vds] - @n.xdut.xcq11.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmq21.nsg13_hv_pmos[vds] - @n.xdut.xmq21.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcq21.nsg13_hv_pmos[vds] - @n.xdut.xcq21.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmq31.nsg13_hv_pmos[vds] - @n.xdut.xmq31.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xcq31.nsg13_hv_pmos[vds] - @n.xdut.xcq31.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xmlead1.nsg13_hv_pmos[vds] - @n.xdut.xmlead1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
- let m = @n.xdut.xclead1.nsg13_hv_pmos[vds] - @n.xdut.xclead1.nsg13_hv_pmos[vdss]
- if m < margin
-  let margin = m
- end
-if code = 64
- let i_d1_n1 = ione[1]
- let i_d2_n1 = itwo[1]
- let x_error_n1 = xerr[1]
- let i_d1_n33 = ione[33]
- let i_d2_n33 = itwo[33]
- let x_error_n33 = xerr[33]
- let i_d1_n63 = ione[63]
- let i_d2_n63 = itwo[63]
- let x_error_n63 = xerr[63]
- print i_d1_n1 i_d2_n1 x_error_n1
- print i_d1_n33 i_d2_n33 x_error_n33
- print i_d1_n63 i_d2_n63 x_error_n63
- let dnl = vector(63)
- let relerr = vector(63)
- let k = 1
- while k < 64
-  let dnl[k-1] = (xval[k] - xval[k-1])*64 - 1
-  let relerr[k-1] = xerr[k]/(k/64)
-  let k = k + 1
- end
- let dnl_x_max = vecmax(abs(dnl))
- let x_error_max = vecmax(abs(xerr))
- let x_error_of_level_max = vecmax(abs(relerr))
- let vds_margin_min = margin
- let v_e = v(ve)
- let v_ibias = v(ibias)
- print dnl_x_max x_error_max x_error_of_level_max vds_margin_min v_e v_ibias
+echo "step_dac_tb: codes done"
+
+* Figures
+print bad_points
+if (code = 64) & (bad_points = 0)
+  let i_d1_n1_ua = 1e6*ione[1]
+  let i_d2_n1_ua = 1e6*itwo[1]
+  let x_error_n1 = xerr[1]
+  let i_d1_n33_ua = 1e6*ione[33]
+  let i_d2_n33_ua = 1e6*itwo[33]
+  let x_error_n33 = xerr[33]
+  let i_d1_n63_ua = 1e6*ione[63]
+  let i_d2_n63_ua = 1e6*itwo[63]
+  let x_error_n63 = xerr[63]
+  let dnl = vector(63)
+  let relerr = vector(63)
+  let k = 1
+  while k < 64
+    let dnl[k-1] = (xval[k] - xval[k-1])*64 - 1
+    let relerr[k-1] = xerr[k]/(k/64)
+    let k = k + 1
+  end
+  let dnl_x_max = vecmax(abs(dnl))
+  let x_error_max = vecmax(abs(xerr))
+  let x_error_of_level_max_pct = 100*vecmax(abs(relerr))
+  let vds_margin_min_v = margin
+  print i_d1_n1_ua i_d2_n1_ua x_error_n1
+  print i_d1_n33_ua i_d2_n33_ua x_error_n33
+  print i_d1_n63_ua i_d2_n63_ua x_error_n63
+  print dnl_x_max x_error_max x_error_of_level_max_pct vds_margin_min_v v_e v_ibias
 else
- echo "error: only some codes ran"
+  echo "step_dac_tb: some codes did not run or left their intended state, no figures"
 end
 .endc
 .end

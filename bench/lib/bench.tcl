@@ -22,14 +22,17 @@ proc bench::corner {} {
 }
 
 # Give the lines that load the models, the cells and the levels above them
-proc bench::preamble {} {
+# A bench that probes inside the analog top gives its own copy of olidec_dac.
+proc bench::preamble {{top ""}} {
     variable root
+    if {$top eq ""} {
+        set top [file join $root spice olidec_dac.spice]
+    }
     set lines {}
     lappend lines ".include \"[setting SIGNOFF_HEADER]\""
     lappend lines ".include \"[setting SIGNOFF_NETLIST]\""
-    foreach level {olidec_core olidec_dac} {
-        lappend lines ".include \"[file join $root spice $level.spice]\""
-    }
+    lappend lines ".include \"[file join $root spice olidec_core.spice]\""
+    lappend lines ".include \"$top\""
     return [join $lines \n]
 }
 
@@ -46,7 +49,9 @@ proc bench::fixture {avdd dvdd {avdd_source ""}} {
 }
 
 # Give the decoded line levels of a word and trim codes, as a dict of line and 0 or 1
-proc bench::lines {word {gain_code 0} {offset_code 0}} {
+# The trims are a dict of gain, offset and ratio codes, each zero where it is left out.
+proc bench::lines {word {trims {}}} {
+    set trims [dict merge {gain 0 offset 0 ratio 0} $trims]
     lassign [alaw::decode $word] sign chord step
     set result [dict create SIGN $sign HALF 1 LEAD [expr {$chord > 0}]]
     set weight [alaw::weight $chord]
@@ -56,32 +61,40 @@ proc bench::lines {word {gain_code 0} {offset_code 0}} {
     for {set bit 0} {$bit < 4} {incr bit} {
         dict set result Q$bit [expr {($step >> $bit) & 1}]
     }
-    foreach {prefix code} [list GT $gain_code OT $offset_code] {
+    foreach {prefix code} [list GT [dict get $trims gain] OT [dict get $trims offset]] {
         set bits [lreverse [trim::bits $code]]
         for {set bit 0} {$bit < 5} {incr bit} {
             dict set result $prefix$bit [lindex $bits $bit]
         }
     }
-    return $result
+    return [dict merge $result [trim::ratio_lines [dict get $trims ratio]]]
 }
 
 # Run a deck in the run folder and give its log, stopping on any ngspice error
-# A transient whose timestep falls too small is run again with a fifth of its largest
-# step, at most twice. The kit's npn13G2 carries self-heating, and a mismatch sample
-# can stall gear's step control at a chord change.
+# A transient whose timestep falls too small is run again with reltol at 1e-4, then also
+# with a fifth of its largest step. The configuration's reltol of 5e-4 halves the run time
+# against 1e-4, and a few edges need the tighter tolerance to converge.
 proc bench::run {name deck {minutes 20}} {
     set started [clock milliseconds]
-    set retries 2
+    set retries [list tighter_tolerance finer_step]
     while {[catch {attempt $name $deck $minutes} log]} {
-        if {$retries == 0 || ![string match -nocase "*timestep too small*" $log]} {
+        if {[llength $retries] == 0 || ![string match -nocase "*timestep too small*" $log]} {
             error $log
         }
-        incr retries -1
-        set deck [finer_step $deck]
-        puts "bench: $name stalled, running it again with a fifth of its largest step"
+        set retries [lassign $retries retry]
+        set deck [$retry $deck]
+        puts "bench: $name stalled, running it again with [string map {_ { }} $retry]"
     }
     puts "bench: $name took [expr {([clock milliseconds] - $started) / 1000.0}] s"
     return $log
+}
+
+# Give a deck whose run takes reltol at 1e-4
+proc bench::tighter_tolerance {deck} {
+    if {![regsub {\n\.control\n} $deck "\n.option reltol = 1e-4\n.control\n" deck]} {
+        error "bench: the deck has no control block"
+    }
+    return $deck
 }
 
 # Give a deck whose transient takes a fifth of its largest step
@@ -103,7 +116,7 @@ proc bench::attempt {name deck minutes} {
     puts $handle $deck
     close $handle
     puts "bench: running $name"
-    set failed [catch {exec sh -c "cd '$folder' && exec timeout [expr {$minutes * 60}] ngspice -b '$path' 2>&1"} log]
+    set failed [catch {exec sh -c "cd '$folder' && exec timeout --foreground [expr {$minutes * 60}] ngspice -b '$path' 2>&1"} log]
     set handle [open [file join $folder $name.log] w]
     puts $handle $log
     close $handle
@@ -127,6 +140,9 @@ proc bench::attempt {name deck minutes} {
         }
         if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|failed!?$} $line]} {
             error "bench: ngspice on $name: [string trim $line]"
+        }
+        if {[regexp -nocase {transient op} $line]} {
+            error "bench: the operating point of $name converged only by the transient fallback: [string trim $line]"
         }
     }
     return $log
@@ -172,10 +188,10 @@ proc bench::figure {name value} {
 }
 
 # Give DC sources for the decoded lines of one word
-proc bench::static_lines {word {gain_code 0} {offset_code 0}} {
+proc bench::static_lines {word {trims {}}} {
     set dvdd [setting SIGNOFF_DVDD]
     set text "* decoded lines\n"
-    dict for {line level} [lines $word $gain_code $offset_code] {
+    dict for {line level} [lines $word $trims] {
         append text "VIN_$line in_$line 0 dc [expr {$level * $dvdd}]\nRIN_$line in_$line $line 2k\n"
     }
     return $text
@@ -186,7 +202,7 @@ proc bench::static_lines {word {gain_code 0} {offset_code 0}} {
 # fail, and the transient fallback meets NaN in the HBTs' self-heating), so the macro is powered
 # up from zero in a transient and then steps through the words. Each probe is a name and an
 # expression, averaged over the end of every word's slot as NAME_WORD.
-proc bench::stepped_deck {name words avdd temp {gain_code 0} {offset_code 0} {probes {}} {after ""} {slot 1.2e-6}} {
+proc bench::stepped_deck {name words avdd temp {trims {}} {probes {}} {after ""} {slot 1.2e-6} {top ""}} {
     set dvdd [setting SIGNOFF_DVDD]
     set start 20e-6
     set edge 200e-12
@@ -195,11 +211,11 @@ proc bench::stepped_deck {name words avdd temp {gain_code 0} {offset_code 0} {pr
     # Build one PWL source for each decoded line
     set levels {}
     foreach word $words {
-        dict for {line level} [lines $word $gain_code $offset_code] {
+        dict for {line level} [lines $word $trims] {
             dict lappend levels $line $level
         }
     }
-    set deck "* Olidec $name\n[preamble]\n[fixture $avdd $dvdd "pwl(0 0 5u $avdd)"]\n* decoded lines\n"
+    set deck "* Olidec $name\n[preamble $top]\n[fixture $avdd $dvdd "pwl(0 0 5u $avdd)"]\n* decoded lines\n"
     dict for {line sequence} $levels {
         set level [lindex $sequence 0]
         set points [list 0 [expr {$level * $dvdd}]]
@@ -239,8 +255,8 @@ proc bench::stepped_deck {name words avdd temp {gain_code 0} {offset_code 0} {pr
 }
 
 # Give each probe of each word, as a dict of probe, word and value
-proc bench::stepped {name words avdd temp {gain_code 0} {offset_code 0} {probes {}} {slot 1.2e-6}} {
-    set values [values [run $name [stepped_deck $name $words $avdd $temp $gain_code $offset_code $probes "" $slot] 60]]
+proc bench::stepped {name words avdd temp {trims {}} {probes {}} {slot 1.2e-6}} {
+    set values [values [run $name [stepped_deck $name $words $avdd $temp $trims $probes "" $slot] 60]]
     set result {}
     foreach {probe expression} [linsert $probes 0 vod {}] {
         foreach word $words {
@@ -250,11 +266,41 @@ proc bench::stepped {name words avdd temp {gain_code 0} {offset_code 0} {probes 
     return $result
 }
 
+# Power the macro up at one word and give {nodeset_path vod}
+# The chain's operating point converges only from such a guess (see bench::stepped_deck),
+# so the end of the power-up transient becomes the nodeset of a later operating point.
+proc bench::settled_nodeset {name word avdd temp {top ""}} {
+    set folder [setting SIGNOFF_DIR]
+    set nodes [file join $folder ${name}_nodes.txt]
+    set deck [stepped_deck $name [list $word] $avdd $temp {} {} "wrnodev $nodes" 1.2e-6 $top]
+    set settled [value [values [run $name $deck 60]] vod_$word]
+    set handle [open $nodes]
+    set text [read $handle]
+    close $handle
+    if {![regexp {\.ic } $text]} {
+        error "bench: the power-up run $name wrote no node voltages"
+    }
+    set nodeset [file join $folder ${name}_nodeset.inc]
+    set handle [open $nodeset w]
+    puts $handle [regsub -all -line {^\.ic } $text {.nodeset }]
+    close $handle
+    return [list $nodeset $settled]
+}
+
+# Check that an operating point's output is the powered-up level
+# A nodeset may not hold, and ngspice then steps the sources from zero.
+proc bench::check_state {name found settled} {
+    puts [format "bench: %s operating point %.4f mV, powered-up level %.4f mV" $name [expr {$found * 1000}] [expr {$settled * 1000}]]
+    if {abs($found - $settled) > 1e-3} {
+        error "bench: the operating point of $name lies more than 1 mV from the powered-up level"
+    }
+}
+
 # Give the differential output of each word, as a dict of word and volts
 # Give the words in an order with small steps between neighbours, or a slot long enough
 # for the largest step to settle.
-proc bench::sweep {name words avdd temp {gain_code 0} {offset_code 0} {slot 1.2e-6}} {
-    return [dict get [stepped $name $words $avdd $temp $gain_code $offset_code {} $slot] vod]
+proc bench::sweep {name words avdd temp {trims {}} {slot 1.2e-6}} {
+    return [dict get [stepped $name $words $avdd $temp $trims {} $slot] vod]
 }
 
 # Sort words by their ideal level
@@ -310,13 +356,13 @@ proc bench::load_time {slot slot_clocks start} {
     return [expr {$start + $slot * $slot_clocks * $period + $period / 2}]
 }
 
-# Collector and emitter nets of every npn13G2 position in the quad
+# Collector, base and emitter nets of every npn13G2 position in the quad
 namespace eval bench {
     variable hbt_positions {
-        diode_d1 xdut.xcore.d1 xdut.xcore.xquad.emitter
-        diode_d2 xdut.xcore.d2 xdut.xcore.xquad.emitter
-        pair_q3 xdut.xcore.xquad.collector_p xdut.tail
-        pair_q4 xdut.xcore.xquad.collector_n xdut.tail
+        diode_d1 xdut.xcore.d1 xdut.xcore.d1 xdut.xcore.emitter
+        diode_d2 xdut.xcore.d2 xdut.xcore.d2 xdut.xcore.emitter
+        pair_q3 xdut.xcore.xquad.collector_p xdut.xcore.d1 xdut.tail
+        pair_q4 xdut.xcore.xquad.collector_n xdut.xcore.d2 xdut.tail
     }
 }
 
@@ -324,8 +370,18 @@ namespace eval bench {
 proc bench::vce_measures {from to} {
     variable hbt_positions
     set text ""
-    foreach {name collector emitter} $hbt_positions {
-        append text ".meas tran vce_$name max par('v($collector) - v($emitter)') from = $from to = [format %.6g $to]\n"
+    foreach {name collector base emitter} $hbt_positions {
+        append text ".meas tran vce_$name max par('v($collector) - v($emitter)') from = [format %.6g $from] to = [format %.6g $to]\n"
+    }
+    return $text
+}
+
+# Give the measures of the smallest VBE of each position over a window
+proc bench::vbe_measures {from to} {
+    variable hbt_positions
+    set text ""
+    foreach {name collector base emitter} $hbt_positions {
+        append text ".meas tran vbe_$name min par('v($base) - v($emitter)') from = [format %.6g $from] to = [format %.6g $to]\n"
     }
     return $text
 }
@@ -334,8 +390,18 @@ proc bench::vce_measures {from to} {
 proc bench::vce_max {values} {
     variable hbt_positions
     set largest -1e9
-    foreach {name collector emitter} $hbt_positions {
+    foreach {name collector base emitter} $hbt_positions {
         set largest [expr {max($largest, [value $values vce_$name])}]
     }
     return $largest
+}
+
+# Give the smallest VBE of any position, negative where a junction was reverse biased
+proc bench::vbe_min {values} {
+    variable hbt_positions
+    set smallest 1e9
+    foreach {name collector base emitter} $hbt_positions {
+        set smallest [expr {min($smallest, [value $values vbe_$name])}]
+    }
+    return $smallest
 }

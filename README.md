@@ -2,10 +2,10 @@
 
 Olidec is an A-law decoding DAC hard macro for the receive path of a voice-band PCM codec on IHP SG13G2. It takes an 8-bit A-law word and gives a fully differential output of 1.0 V peak full scale, from a 3.0 to 3.6 V analog supply that it shares with the codec's DSP. Gain and offset are trimmed once at test through two 5-bit pins.
 
-The decoder multiplies two currents. A step DAC sets the position inside a chord as a modulation index x = n/64, a chord source sets the chord's weight as a binary-weighted tail current k u, and a Gilbert gain cell of npn13G2 devices forms their product k u x. One 6-bit step DAC therefore serves every chord, and the companding law lives in current ratios rather than in a large resistor array. A commutator applies the sign and a two-stage fully differential I/V converter makes the voltage.
+The decoder multiplies two currents. A step DAC sets the position inside a chord as a modulation index x = n/64, a chord source sets the chord's weight as a binary-weighted tail current k u, and a Gilbert gain cell of npn13G2 devices forms their product k u x. One 6-bit step DAC therefore serves every chord, and the companding law lives in current ratios rather than in a large resistor array. A ratio trim between the step DAC and the quad's diodes cancels the quad's area mismatch. A commutator applies the sign and a two-stage fully differential I/V converter makes the voltage.
 
 ```
- PCM[7:0] ─► olidec_reg ─► level shifters ─┬─► step DAC ──(64±n) h──► Gilbert quad ─► commutator ─► I/V converter ─► OUTP/OUTN
+ PCM[7:0] ─► olidec_reg ─► level shifters ─┬─► step DAC ─► ratio trim ──(64±n) h──► Gilbert quad ─► commutator ─► I/V converter ─► OUTP/OUTN
  CLK LOAD     (even-bit                    │                          ▲   │ return     ▲ sign        ▲ offset trim
  RST_N         inversion,                  └─► chord source ── k u ───┘   └────────────┘             │ R_f = 15.625 kOhm
                decode)                         ▲ gain trim                                           VOCM
@@ -48,17 +48,24 @@ Every figure below comes from the schematic, with kit devices and no layout extr
 | CLK, RST_N, LOAD | input | DVDD logic | register clock, asynchronous reset (to the smallest positive level, word 0xD5), load strobe |
 | PCM[7:0] | input | DVDD logic | A-law word as transmitted, taken on the rising CLK edge while LOAD is high |
 | GT[4:0], OT[4:0] | input | DVDD logic, static | gain trim (1 + 0.008 GT) and offset trim (OT mV), two's complement |
+| RT[5:0] | input | DVDD logic, static | ratio trim, two's complement: RT/192 of D1's current (RT >= 0) or -RT/192 of D2's (RT < 0) goes to the quad's emitter node |
 | IREF | input | 10 uA into the pin | reference, a bandgap voltage across an rppd, from a source of at least 1 GOhm to AVDD |
 | VOCM | input | 1.65 V | output common-mode reference |
 | OUTP, OUTN | output | VOCM ± 0.5 V | differential output, for a load of 2 pF per pin |
 
-The analog top `olidec_dac` (spice/olidec_dac.spice) takes the register's decoded lines (SIGN, K1 to K64, Q0 to Q3, LEAD, HALF, GT0 to GT4, OT0 to OT4). The register is rtl/olidec_reg.sv.
+The analog top `olidec_dac` (spice/olidec_dac.spice) takes the register's decoded lines (SIGN, K1 to K64, Q0 to Q3, LEAD, HALF, GT0 to GT4, OT0 to OT4, RTP0 to RTP4, RTN0 to RTN5). The register is rtl/olidec_reg.sv. It passes RT on as RTP = RT for RT >= 0 and RTN = -RT for RT < 0.
 
 ## Trim
 
-Run the trim at 27 C and 3.3 V with both trim codes at zero. Read the output at the smallest and the largest code of each sign (words 0xD5, 0x55, 0xAA and 0x2A), then call `trim::solve` in scripts/trim.tcl with the four readings. It fits the readings to a gain and an offset by least squares and returns GT and OT. It stops with an error instead of returning a code when a reading is missing or not a number, when the gain is not positive (output leads swapped), when a code falls outside -16 to +15, or when a reading lies more than 2 mV off the fit.
+Run the trim at 27 C and 3.3 V with all three trim codes at zero. Read the output at six words: chord 0 step 0, chord 7 step 0 and chord 7 step 15 in both signs (words 0xD5, 0x55, 0xA5, 0x25, 0xAA and 0x2A). Then call the procedures of scripts/trim.tcl with the readings as word and volts pairs.
 
-Gain and offset trim do not remove the quad's ratio mismatch, which moves the first steps of chords 6 and 7 against their last. A third trim of the D1 to D2 current ratio, solved from chord 7's first and last steps in each polarity, is planned and not built yet, so the mismatch row endpoint_error_mismatch stands unmet in `signoff/pending`.
+| Step | Procedure | What it does |
+|---|---|---|
+| 1 | `trim::ratio_solve` | solves the quad's ratio error from the quotient of chord 7's first and last steps, each taken as the difference of the two signs, so gain and offset cancel, and returns RT with the error |
+| 2 | `trim::ratio_correct` | moves the four readings of chord 0 step 0 and chord 7 step 15 by the computed effect of that RT |
+| 3 | `trim::solve` | fits the corrected readings to a gain and an offset by least squares and returns GT and OT |
+
+Each procedure stops with an error instead of returning a code when a reading is missing, read twice or not a number, when a difference of the two signs or the gain is not positive (output leads or polarities swapped), when a code falls outside its range (-32 to +31 for RT, -16 to +15 for GT and OT), or when a reading lies more than 2 mV off the gain and offset fit. Set the three codes and keep them over supply and temperature.
 
 ## Building and testing
 
@@ -66,9 +73,9 @@ You need the tools of this machine's image: ngspice 45 with its XSPICE code mode
 
 | Command | What it does |
 |---|---|
-| `make` | simulates the chain at the typical corner and prints each word's level against its companded ideal |
+| `make` | simulates the chain's short sequence of 16 words through the register at the typical corner, in about two minutes, and prints each word's level against its companded ideal |
 | `make unit` | runs the Tcl unit tests of the A-law levels, the measurements and the trim solver |
-| `make test` | runs the unit tests, then `signoff run` on every configuration in signoff/ |
+| `make test` | runs the unit tests, then `signoff run -j N` on every configuration in signoff/, with N the machine's core count |
 
 `.ci/run` installs what the project uses and calls `make test`.
 

@@ -1,0 +1,26 @@
+# Sign-off run time
+
+The first chain's sign-off took 60 minutes and 310 CPU-minutes on 8 cores, and chain_tt and dnl stopped at their limits. This note records what each lever measured and what was taken. Every figure comes from the schematic at tt, one thread per ngspice run.
+
+## Levers
+The first five rows come from one 32-word sweep deck written by bench::stepped_deck (chord 0 step 10 to chord 2 step 9 in level order, 1.8 us slots after a 20 us power-up), the way the DNL bench builds its deck.
+
+| Lever | Run time | Effect on the readings | Taken |
+|---|---|---|---|
+| first chain, reltol 1e-4 | 154 s | reference | |
+| npn13G2 self-heating off (selft=0) | 150 s | up to 9 uV | no |
+| reltol 1e-3 | 78 s | none before it stalled at the first chord change | after the chord-change fix, at 5e-4 |
+| KLU solver | 126 s | none | no, the kit warns that KLU does not serve every analysis |
+| each group of parallel units as one multi-finger device, reltol 1e-4 | 67 s | 0.5 uV, 21 uV in the first word after a chord change | yes |
+| the same at reltol 1e-3 | 36 s | 0.01 uV against 1e-4 | at 5e-4 |
+| 1.0 us slots against 4.0 us, new switch rail | 27 s against 35 s | under 0.5 uV | yes, for the DNL sweep |
+
+Self-heating costs 2.6% of the run time and each device carries under 4 uA at about 1 V, so with the model's thermal resistance of 11.4 kK/W at Nx=1 its rise is about 0.05 K. It stays on.
+
+reltol 1e-3 stalled the trim bench's read at the first step of its sequence (chord 7 step 15 to step 0 in the negative sign) with a timestep too small at node avdd, and 5e-4 and 2e-4 ran through. The configuration takes 5e-4, and bench::run runs a stalled transient again at 1e-4 and then with a fifth of its largest step as well.
+
+## Slots
+The switch rail no longer dips at a chord change, so a word settles with the converter's own 0.16 us time constant. The DNL sweep holds each word 1.0 us, the trimmed endpoints 1.6 us (largest step 0.47 V inside chord 7), the six trim reads 2 us, and both chain sequences three register clocks of 488 ns. The power-up stays at 20 us, set by the 1.5 us low-pass on the chord source's reference copy.
+
+## Stopped benches
+GNU timeout puts its command in a process group of its own, so a bench that signoff stopped left its ngspice running. bench::attempt now runs ngspice under `timeout --foreground`, which keeps it in the bench's group. tests/test_stop.tcl stops a bench's group and checks that its simulator ran in that group and is gone.
