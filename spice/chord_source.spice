@@ -50,8 +50,8 @@ XCSUM sum_gate sum_cascode sum_source AVDD sg13_hv_pmos w=80u l=1u ng=8 $ cascod
 * to AVDD, which keeps supply ripple out of the unit current.
 XMCOPY copy_source copy_gate AVDD AVDD sg13_hv_pmos w=80u l=2u ng=8 $ matches the sum diode
 XCCOPY unit_cascode sum_cascode copy_source AVDD sg13_hv_pmos w=80u l=1u ng=8 $ cascode
-XRCOPY sum_gate copy_gate AVSS rppd w=0.5u l=200u b=0 $ 100 kOhm, carries no DC current
-XCCOPYGATE copy_gate AVDD cap_cmim w=100u l=100u $ 15 pF to AVDD, pole near 100 kHz, bottom plate on AVDD
+XRCOPY sum_gate copy_gate AVSS rppd w=0.5u l=100u b=0 $ 50 kOhm, carries no DC current, 0.75 us with XCCOPYGATE
+XCCOPYGATE copy_gate AVDD cap_cmim w=100u l=100u $ 15 pF to AVDD, pole near 200 kHz, bottom plate on AVDD
 
 * Unit mirror reference, ten units of 1 uA
 XRUNIT unit_cascode unit_gate AVSS rppd w=0.5u l=40u b=0 $ mirror drain near 0.2 V

@@ -72,8 +72,8 @@ emit "* so its gate does not follow AVDD at 1 MHz. The copy takes its gate throu
 emit "* to AVDD, which keeps supply ripple out of the unit current."
 emit "XMCOPY copy_source copy_gate AVDD AVDD sg13_hv_pmos w=80u l=2u ng=8 \$ matches the sum diode"
 emit "XCCOPY unit_cascode sum_cascode copy_source AVDD sg13_hv_pmos w=80u l=1u ng=8 \$ cascode"
-emit "XRCOPY sum_gate copy_gate AVSS rppd w=0.5u l=200u b=0 \$ 100 kOhm, carries no DC current"
-emit "XCCOPYGATE copy_gate AVDD cap_cmim w=100u l=100u \$ 15 pF to AVDD, pole near 100 kHz, bottom plate on AVDD"
+emit "XRCOPY sum_gate copy_gate AVSS rppd w=0.5u l=100u b=0 \$ 50 kOhm, carries no DC current, 0.75 us with XCCOPYGATE"
+emit "XCCOPYGATE copy_gate AVDD cap_cmim w=100u l=100u \$ 15 pF to AVDD, pole near 200 kHz, bottom plate on AVDD"
 
 # Add the unit reference
 emit ""

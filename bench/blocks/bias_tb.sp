@@ -3,8 +3,8 @@
 * Figures and targets
 * i_step_ua, i_quad_ua, i_ota_ua, i_ratio_ua: each output at the corner's supply.
 * copy_error_max_pct: largest difference of an output from IBIN, within 2%.
-* *_pct_per_v: change of each output from 3.0 to 3.6 V, within 0.1 %/V, a tenth of the 1 %/V
-* that a 10 MOhm reference would give.
+* *_pct_per_v: change of each output from 3.0 to 3.6 V, within 0.5 %/V, half the 1 %/V of gain
+* change that the 46 dB supply rejection rows allow at half full scale.
 * rout_*_mohm: output resistance at 3.0 V with the pin near the low and the high end of its
 * range, at least 100 MOhm, so that a pin swing of 0.5 V moves its current by under 0.05%.
 * bad_points: operating points whose outputs are not all within 20% of IBIN, 0. The other

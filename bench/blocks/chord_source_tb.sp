@@ -13,9 +13,11 @@
 * row's level, within 0.1%.
 * vds_margin_mirror_k64_v, vds_margin_cascode_k64_v: VDS above VDSAT of the k = 64 mirror and
 * cascode at 0.45 V, at least 0.05 V.
-* steer_idle_v, steer_selected_v: the k = 64 steer node while dumped and while selected. The idle
-* level stays within 0.3 V of the selected one, so that selecting a branch shares little charge
-* with the tail.
+* steer_idle_v, steer_selected_v: the k = 64 steer node while dumped and while selected, with the
+* tail at 0.5 V, chord 7's level.
+* steer_idle_above_tail_v: the idle level above the 0.5 V tail, at most 0.15 V, the level that the
+* chord source's design note gives, so that selecting a branch shares little charge with the tail.
+* steer_replica_v: the steer level of the rail's replica stack, for information.
 * gain_trim_error_m16_pct, gain_trim_error_p15_pct: gain at GT = -16 and +15 against 1 + 0.008 GT,
 * within 0.2%, a quarter of a trim step.
 * supply_k1_ua, supply_k64_ua: the block's AVDD current, for the power budget. They differ by the
@@ -110,6 +112,7 @@ let margin_mirror = 0
 let margin_cascode = 0
 let steer_idle = 0
 let steer_selected = 0
+let steer_replica = 0
 let supply_k1 = 0
 let supply_k64 = 0
 let tail_trim_zero = 0
@@ -147,6 +150,7 @@ foreach vt 0.5 0.45
         let rail_level = rail
         let supply_k1 = i(vampsupply)
         let steer_idle = v(xdut.tail64_steer)
+        let steer_replica = v(xdut.steer_replica)
       end
       if $k = 64
         let tail_k64_high = itail
@@ -215,6 +219,8 @@ if bad_points = 0
   let vds_margin_cascode_k64_v = margin_cascode
   let steer_idle_v = steer_idle
   let steer_selected_v = steer_selected
+  let steer_idle_above_tail_v = steer_idle - 0.5
+  let steer_replica_v = steer_replica
   let gain_trim_error_m16_pct = 100*trim_error_m16
   let gain_trim_error_p15_pct = 100*trim_error_p15
   let supply_k1_ua = 1e6*supply_k1
@@ -222,7 +228,8 @@ if bad_points = 0
   print switch_rail_v unit_ua unit_error_pct
   print ratio_error_k2_pct ratio_error_k4_pct ratio_error_k8_pct ratio_error_k16_pct ratio_error_k32_pct ratio_error_k64_pct
   print return_error_max_pct tail_drop_k64_pct vds_margin_mirror_k64_v vds_margin_cascode_k64_v
-  print steer_idle_v steer_selected_v gain_trim_error_m16_pct gain_trim_error_p15_pct supply_k1_ua supply_k64_ua
+  print steer_idle_v steer_selected_v steer_idle_above_tail_v steer_replica_v
+  print gain_trim_error_m16_pct gain_trim_error_p15_pct supply_k1_ua supply_k64_ua
 else
   echo "chord_source_tb: an operating point left its intended state, no figures"
 end

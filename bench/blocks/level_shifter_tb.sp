@@ -8,8 +8,8 @@
 * delay_*_ns: from IN crossing DVDD/2 to OUT and OUTB crossing half their supply, rising and
 * falling, at most 20 ns, under half a percent of the 5 us settle row.
 * out_high_*, out_low_*: OUT while high and low, within 1% of its supply and of AVSS.
-* static_na_*: current from the AVDD pin and the DVDD pin with IN high and with IN low, the larger, at
-* most 100 nA, so that the 30 shifters of the macro draw under 3 uA.
+* static_na_*: current from the AVDD pin and the DVDD pin with IN high and with IN low, the
+* larger, at most 100 nA, so that the 30 shifters of the macro draw under 3 uA.
 * failed_measures: measures that found nothing, 0. The other figures are printed only when it is 0.
 
 .lib cornerMOShv.lib mos_tt

@@ -1,15 +1,18 @@
 * Gilbert quad block bench
 
 * Bench sources stand in for the step DAC, (64 + n) h into D1 and (64 - n) h into D2, and for
-* the chord source's tail and return, k u each. The collector cascodes' drains are held at
-* 1.65 V as ammeters, so x = (I(CN) - I(CP)) / (k u).
+* the chord source's tail and return, k u each, with h = IREF/20 and u = IREF/10. The collector
+* cascodes' drains are held at 1.65 V as ammeters, so x = (I(CN) - I(CP)) / (k u).
 
 * Figures and targets
 * x_error_k*_n*_pct: x against n/64 at k = 1 and 64 and n = 1, 33 and 63, within 0.5%, a third
 * of the 1.5% endpoint row. A common error is taken out by the gain trim.
-* v_e_c0, v_e_c7, v_tail_c0, v_tail_c7: emitter and tail at chord 0 step 0 (k = 1, n = 1) and
-* chord 7 step 15 (k = 64, n = 63), the tail at least 0.45 V, the tail_headroom row's level.
-* vds_cascode_min_v: smallest VDS of the collector cascodes over the six points, at least 0.2 V.
+* v_e_c0, v_e_c7, v_tail_c0, v_tail_c7, v_collector_c0, v_collector_c7: emitter, tail and Q3's
+* collector at chord 0 step 0 (k = 1, n = 1) and chord 7 step 15 (k = 64, n = 63), the tail at
+* least 0.45 V, the tail_headroom row's level.
+* vds_cascode_min_v: smallest VDS of the collector cascodes over the six points, at least 0.2 V,
+* the level that the quad's design note gives at every corner.
+* cascode_margin_min_v: smallest VDS above VDSAT of the collector cascodes, at least 0.05 V.
 * return_margin_min_v: smallest VDS above VDSAT of the return tops and cascodes, at least 0.1 V.
 * vce_max_v, vce_ramp_max_v: largest VCE of any position over the six points and over a 10 us
 * AVDD ramp, at most 1.2 V, the hbt_vce row.
@@ -40,13 +43,13 @@ VBANDGAP bandgap 0 dc 1.2 pwl(0 0 10u 1.2)
 XRREF bandgap reference_sense 0 rppd w=1u l=466.8u b=0 $ 10 uA at 1.2 V, the fixture's reference resistor
 VREFSENSE reference_sense 0 0
 
-* Step DAC currents into D1 and D2, h = 0.5 uA
+* Step DAC currents into D1 and D2, h = IREF/20
 FD1 AVDD D1 VREFSENSE {(64+n)/20}
 RD1 AVDD D1 1G
 FD2 AVDD D2 VREFSENSE {(64-n)/20}
 RD2 AVDD D2 1G
 
-* Chord source tail and twin branch, u = 1 uA
+* Chord source tail and twin branch, u = IREF/10
 FTAIL TAIL 0 VREFSENSE {k/10}
 RTAIL TAIL 0 1G
 FRET RET 0 VREFSENSE {k/10}
@@ -73,6 +76,7 @@ let x_error = vector(6)
 let vce_max = 0
 let vbc_max = -10
 let vds_cascode_min = 10
+let cascode_margin_min = 10
 let return_margin_min = 10
 let v_e_c0 = 0
 let v_e_c7 = 0
@@ -113,6 +117,9 @@ foreach kk 1 64
     let vds[0] = @n.xdut.xmcp.nsg13_hv_nmos[vds]
     let vds[1] = @n.xdut.xmcn.nsg13_hv_nmos[vds]
     let vds_cascode_min = vds_cascode_min + (vecmin(vds) - vds_cascode_min)*(vecmin(vds) lt vds_cascode_min)
+    let vds[0] = vds[0] - @n.xdut.xmcp.nsg13_hv_nmos[vdss]
+    let vds[1] = vds[1] - @n.xdut.xmcn.nsg13_hv_nmos[vdss]
+    let cascode_margin_min = cascode_margin_min + (vecmin(vds) - cascode_margin_min)*(vecmin(vds) lt cascode_margin_min)
     let margin = vector(4)
     let margin[0] = @n.xdut.xmrp.nsg13_hv_pmos[vds] - @n.xdut.xmrp.nsg13_hv_pmos[vdss]
     let margin[1] = @n.xdut.xmrn.nsg13_hv_pmos[vds] - @n.xdut.xmrn.nsg13_hv_pmos[vdss]
@@ -178,6 +185,7 @@ if (bad_points = 0) & (failed_measures = 0)
   let vce_max_v = vce_max
   let vbc_max_v = vbc_max
   let vds_cascode_min_v = vds_cascode_min
+  let cascode_margin_min_v = cascode_margin_min
   let return_margin_min_v = return_margin_min
   let ramp = vector(4)
   let ramp[0] = vce_q3_max
@@ -189,7 +197,7 @@ if (bad_points = 0) & (failed_measures = 0)
   let vbc_ramp_late_max_v = (vbc_q3_late + vbc_q4_late + abs(vbc_q3_late - vbc_q4_late))/2
   print x_error_k1_n1_pct x_error_k1_n33_pct x_error_k1_n63_pct x_error_k64_n1_pct x_error_k64_n33_pct x_error_k64_n63_pct
   print v_e_c0 v_e_c7 v_tail_c0 v_tail_c7 v_collector_c0 v_collector_c7
-  print vds_cascode_min_v return_margin_min_v vce_max_v vbc_max_v
+  print vds_cascode_min_v cascode_margin_min_v return_margin_min_v vce_max_v vbc_max_v
   print vce_ramp_max_v vbc_ramp_late_max_v vbc_ramp_max_v
 else
   echo "quad_tb: a point left its intended state or a measure found nothing, no figures"

@@ -2,6 +2,8 @@
 
 * The outputs drive a stand-in of the quad's diodes, 16 npn13G2 a side on an 8 kOhm emitter
 * sink. Each operating point steers n cells of 0.5 uA to D1, for x = (I(D1) - I(D2))/(I(D1) + I(D2)).
+* In the macro the outputs feed the ratio trim's buses, which sit one PMOS VSG above its divider
+* gate, higher than these diodes. The bench levels gives the cells' headroom there.
 
 * Figures and targets
 * i_d1_n*_ua, i_d2_n*_ua: diode currents at n = 1, 33 and 63, (64 + n) and (64 - n) times
