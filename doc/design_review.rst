@@ -152,3 +152,40 @@ is covered by a bench or test of the project, whose figures stand in the README'
      - The six words are read once with every trim at zero, and the four gain-and-offset readings are corrected for
        the ratio code's computed effect.
      - The trim bench's time in the CI log.
+   * - R21
+     - With a temperature-flat reference, the rppd R_f would move the gain by 1.09% from 27 C to 85 C and put chord 7
+       step 0 of an unlucky die at 1.06 of the limit after a 27 C trim.
+     - Would miss endpoint_error at the hot corner.
+     - None needed. IREF is a bandgap voltage across a kit rppd (the IREF port's definition, and the fixture's), so
+       the output follows R_f over the reference resistor and the resistors' drift cancels.
+     - Bench ``trim`` at slow_cold and fast_hot, trimmed at 27 C and 3.3 V (row ``endpoint_error``).
+   * - R22
+     - With a 92 kOhm rppd gate fed by a constant or GT-trimmed current, the ratio trim's buses would sit 0.76 V below
+       AVDD at slow_cold, or 0.68 V at GT = +15.
+     - Would erode the step DAC cells' headroom.
+     - None needed. IRATIO is an untrimmed copy of IREF, which follows 1/R, so the divider gate stays near 0.92 V at
+       every corner and code.
+     - Bench ``levels`` prints bus_vsd_min_v at RT = 0, +31 and -32 (0.83 V at slow_cold).
+   * - R23
+     - A proxy netlist ran 0.93 to 2.0 s per simulated microsecond on one core, which puts the DNL sweeps and the
+       20-sample trim at 39 to 83 CPU-minutes before parasitics.
+     - Erodes CI time.
+     - The measured sign-off stays under 30 minutes on 8 cores and 150 CPU-minutes (R8). The DNL hold stays 1.0 us,
+       because a 0.6 us hold leaves a lag that changes where the step size changes at a chord boundary.
+     - The CI log's time of every bench.
+   * - R24
+     - A chord-dependent offset after the commutator would leave half the difference of the chord 0 and chord 7
+       offsets at code zero after the four-reading fit.
+     - Would miss the offset row.
+     - None needed. The return feeds both cascode drains ahead of the commutator, so the summing nodes carry no
+       chord-dependent common-mode current, and every error ahead of the commutator flips with the sign.
+     - Row ``offset`` over 20 mismatch samples (0.62 mV at worst, half a trim step included).
+   * - R25
+     - The divider's 0.5u/1u units spread 1.6 to 2.3% in a segment's share, about 0.23% of ratio at RT = -19, which
+       the solver never reads back.
+     - Misses the stretch row endpoint_error_1pct (18 of 20 samples).
+     - None yet. A trial with four times the unit area (1u/2u) gave the same 18 of 20 samples and a worst of 0.807
+       of the limit, against 0.808 with the 0.5u/1u units (`signoff sim signoff/olidec.toml trim --corner tt` on
+       each), so the divider's spread is not what limits the stretch row, and the units stay 0.5u/1u. What does
+       limit it is not found yet, and the stretch row stands in signoff/pending.
+     - Stretch row ``endpoint_error_1pct`` over 20 samples.

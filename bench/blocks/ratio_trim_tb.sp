@@ -23,7 +23,7 @@
 * emitter_spread_mv: spread of EMITTER over every code and n, for information.
 * v_gate_v, v_bus*_n*_v, v_segment_n*_v, v_d*_n*_v, v_emitter_v: levels at code 0.
 * bad_points: operating points that failed or whose share lies more than 8 steps from code/192,
-* beyond the spread of any mismatch sample, 0.
+* over twice the worst of 20 mismatch samples, 0.
 * failed_measures: pole measures that found nothing, 0. The other figures are printed only when
 * both are 0.
 
@@ -34,7 +34,6 @@
 .lib cornerCAP.lib cap_typ
 .include ../../spice/ratio_trim.spice
 .param vdd=3.3
-.temp 27
 .param n=1
 .param rtp0=0 rtp1=0 rtp2=0 rtp3=0 rtp4=0
 .param rtn0=0 rtn1=0 rtn2=0 rtn3=0 rtn4=0 rtn5=0
@@ -305,22 +304,22 @@ foreach nn 1 33 63
   ac dec 20 10k 10g
   let z_low = vm(bus1)[0]
   let z_corner = z_low/sqrt(2)
-  let f_pole = -1
-  meas ac f_pole when vm(bus1)=$&z_corner fall=1
-  let failed_measures = failed_measures + (f_pole lt 0)
+  let f_bus1_n$nn = -1
+  meas ac f_bus1_n$nn when vm(bus1)=$&z_corner fall=1
+  let failed_measures = failed_measures + (f_bus1_n$nn lt 0)
   let r_bus1[index] = z_low
-  let tau_bus1[index] = 1/(2*pi*f_pole)
+  let tau_bus1[index] = 1/(2*pi*f_bus1_n$nn)
   destroy all
   alter iprobe2 acmag = 1
   alter iprobe1 acmag = 0
   ac dec 20 10k 10g
   let z_low = vm(bus2)[0]
   let z_corner = z_low/sqrt(2)
-  let f_pole = -1
-  meas ac f_pole when vm(bus2)=$&z_corner fall=1
-  let failed_measures = failed_measures + (f_pole lt 0)
+  let f_bus2_n$nn = -1
+  meas ac f_bus2_n$nn when vm(bus2)=$&z_corner fall=1
+  let failed_measures = failed_measures + (f_bus2_n$nn lt 0)
   let r_bus2[index] = z_low
-  let tau_bus2[index] = 1/(2*pi*f_pole)
+  let tau_bus2[index] = 1/(2*pi*f_bus2_n$nn)
   destroy all
   let index = index + 1
 end

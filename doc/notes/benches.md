@@ -11,3 +11,6 @@ In 8 of the 20 mismatch samples of the trim bench at tt, on the schematic, the e
 
 ## An operating point stepped from zero
 At fast_hot the supply rejection bench's operating point does not hold to the nodeset taken from the power-up run. ngspice's dynamic gmin stepping fails, and source stepping then completes it. The bench passes that warning only where a later stepping completed, and it checks that the operating point's output lies within 1 mV of the powered-up level before it reads the rejection. In the run of `signoff sim signoff/olidec.toml psrr --corner fast_hot` on the schematic, the two agreed within 0.002 mV in each sign.
+
+## Operating points of the whole chain at fast_hot
+From a power-up transient's node voltages the whole chain's operating point converges at once at tt and slow_cold, and at fast_hot it does not: Newton's iteration from that nodeset, or even from the exact operating point written back as a nodeset, cycles until ngspice gives up, and its gmin stepping fails before source stepping completes. More iterations (itl1 of 2000), a larger gmin, rshunt, looser tolerances and self-heating off were tried on the stability bench's deck at fast_hot, and none converged directly. The stability and supply rejection benches therefore skip gmin stepping (option gminsteps=0), so that source stepping follows a failed iteration at once, in 20 s an operating point against 42 s with gmin stepping tried first. ngspice runs one operating point before each of the stability bench's four AC analyses. Each bench checks that the stepped operating point's output lies within 1 mV of the powered-up level, and the transient fallback fails a bench.

@@ -12,7 +12,7 @@ The seven chord level shifters run from a filtered rail (100 kOhm rppd and 15 pF
 The RC-filtered rail left every idle branch dumping to AVDD with its steer node one switch VGS below the 3.3 V gate, near 2.1 V. Selecting such a branch shared that charge with the quad's tail, which jumped from 0.5 V to 2.15 V within 2 ns and took 25 ns to return, reverse biasing both pair devices base to emitter by up to 0.84 V and glitching the output by about 80 mV at every chord change. At reltol 1e-3 the same edge also stalled the transient with a timestep too small in the quad.
 
 ## Fix
-The chord level shifters now run from the block's own switch rail, a follower one switch VGS above 0.65 V (1.48 V at tt). Its gate comes from a replica stack of a 65 kOhm rppd, a switch replica at the switches' 1 uA/um and a follower replica, fed by a 10 uA copy of the trimmed reference, and a 15 pF cmim holds it while lines switch. A selected tail switch is in triode, and every switch that dumps to AVDD or feeds the return is a follower from the rail, so every idle steer node sits near 0.65 V, within 0.15 V of the tail, and no steer node follows AVDD any longer. The RC rail is gone, so the 75 mV dip and its microseconds of recovery are gone too.
+The chord level shifters now run from the block's own switch rail, a follower one switch VGS above 0.65 V (1.48 V at tt). Its gate comes from a replica stack of a 65 kOhm rppd, a switch replica at the switches' 1 uA/um and a follower replica, fed by a 10 uA copy of the trimmed reference, and a 15 pF cmim holds it while lines switch. A selected tail switch is in triode, and every switch that dumps to AVDD or feeds the return is a follower from the rail, so every idle steer node sits 0.2 V above a 0.5 V tail (0.214 V at tt in `signoff sim signoff/olidec.toml chord_source_block --corner tt`) instead of 1.6 V, and no steer node follows AVDD any longer. The RC rail is gone, so the 75 mV dip and its microseconds of recovery are gone too.
 
 | Figure at tt, schematic | Before | After | Run |
 |---|---|---|---|
@@ -21,7 +21,7 @@ The chord level shifters now run from the block's own switch rail, a follower on
 | supply rejection at 1 MHz, positive and negative sign | 35.3 dB, 35.3 dB | 58.9 dB, 68.8 dB | `signoff sim signoff/olidec.toml psrr --corner tt` |
 | supply rejection at 3.4 kHz | 54.4 dB | 56.9 dB | same |
 
-The copy's 100 kOhm and 15 pF low-pass stays. Without it the same psrr run gave 43.2 and 44.1 dB at 1 MHz, and with it the chain's power-up takes about 20 us to settle within 0.1 mV, which sets the benches' power-up.
+The copy keeps a low-pass, now 50 kOhm and 15 pF. Without it the same psrr run gave 43.2 and 44.1 dB at 1 MHz. With 100 kOhm the chain at slow_cold still stood 2.0 mV below its settled level at chord 7 step 15 20 us into the power-up, and with 50 kOhm 0.002 mV, so the benches keep their 20 us power-up.
 
 ## Unit size
 The 1 uA unit grew from w=10u l=2u to w=10u l=10u, which brings its current spread from 2.9% to 0.78% sigma (100-seed Monte Carlo of a 1-unit and a 64-unit branch at tt). The 64-unit branch holds its current within 0.015% from a 0.7 V tail down to 0.45 V at all three corners. Each branch is simulated as one multi-finger device of k units, whose mismatch the kit scales with 1/sqrt(w l) like the average of k units.
