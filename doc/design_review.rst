@@ -184,8 +184,10 @@ is covered by a bench or test of the project, whose figures stand in the README'
      - The divider's 0.5u/1u units spread 1.6 to 2.3% in a segment's share, about 0.23% of ratio at RT = -19, which
        the solver never reads back.
      - Misses the stretch row endpoint_error_1pct (18 of 20 samples).
-     - None yet. A trial with four times the unit area (1u/2u) gave the same 18 of 20 samples and a worst of 0.807
-       of the limit, against 0.808 with the 0.5u/1u units (`signoff sim signoff/olidec.toml trim --corner tt` on
-       each), so the divider's spread is not what limits the stretch row, and the units stay 0.5u/1u. What does
-       limit it is not found yet, and the stretch row stands in signoff/pending.
-     - Stretch row ``endpoint_error_1pct`` over 20 samples.
+     - A trial with four times the divider's unit area (1u/2u) left 18 of 20 samples and a worst of 0.807 of the
+       limit, so the divider was not the cause, and its units stay 0.5u/1u. The two samples that missed were 0.8
+       to 0.9% low at chord 7 step 15, the very endpoint that sets the gain, after GT = -1 and -4. Code 0 to -1
+       swaps the gain trim's 16-step cell for the other four, and those cells and their mirror were 2 um long. They
+       are now 6 um long at the same W/L, and the same 20 samples all keep every endpoint within 1% plus 1 mV,
+       with a worst of 0.70 of the endpoint limit.
+     - Stretch row ``endpoint_error_1pct`` and row ``endpoint_error_mismatch`` over 20 samples of ``trim``.

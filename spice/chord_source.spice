@@ -6,36 +6,36 @@
 * Each reference stack passes its current through a resistor from the cascode
 * gate down to the mirror gate, which sets the mirror drain near 0.2 V.
 XRIN IREF in_gate AVSS rppd w=0.5u l=40u b=0 $ 20 kOhm, mirror drain near 0.2 V
-XMIN in_drain in_gate AVSS AVSS sg13_hv_nmos w=100u l=2u ng=20 $ 10 uA, moderate inversion
+XMIN in_drain in_gate AVSS AVSS sg13_hv_nmos w=300u l=6u ng=20 $ 10 uA, moderate inversion, L=6u like the trim cells
 XCIN in_gate IREF in_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 $ wide cascode for low saturation voltage
 
 * Constant copy out of IBOUT
-XMOUT out_drain in_gate AVSS AVSS sg13_hv_nmos w=100u l=2u ng=20 $ 10 uA copy
+XMOUT out_drain in_gate AVSS AVSS sg13_hv_nmos w=300u l=6u ng=20 $ 10 uA copy
 XCOUT IBOUT IREF out_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 $ cascode
 
 * Fixed part of the trimmed reference, 8.72 uA
-XMFIX fix_drain in_gate AVSS AVSS sg13_hv_nmos w=87.2u l=2u ng=16 $ 8.72 uA, gain at GT = -16
+XMFIX fix_drain in_gate AVSS AVSS sg13_hv_nmos w=261.6u l=6u ng=16 $ 8.72 uA, gain at GT = -16
 XCFIX sum_cascode IREF fix_drain AVSS sg13_hv_nmos w=174.4u l=1u ng=16 $ cascode
 
 * Gain trim cells of 0.08 uA steps, offset binary
-XMTRIM0 trim0_drain in_gate AVSS AVSS sg13_hv_nmos w=0.8u l=2u $ 0.08 uA step
-XCTRIM0 trim0_steer IREF trim0_drain AVSS sg13_hv_nmos w=1.6u l=1u $ cascode
+XMTRIM0 trim0_drain in_gate AVSS AVSS sg13_hv_nmos w=2.4u l=6u $ 0.08 uA step
+XCTRIM0 trim0_steer IREF trim0_drain AVSS sg13_hv_nmos w=4.8u l=1u $ cascode
 XSTRIM0ON sum_cascode GT0 trim0_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT0 is high
 XSTRIM0OFF AVDD GT0B trim0_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
-XMTRIM1 trim1_drain in_gate AVSS AVSS sg13_hv_nmos w=1.6u l=2u $ 0.16 uA step
-XCTRIM1 trim1_steer IREF trim1_drain AVSS sg13_hv_nmos w=3.2u l=1u $ cascode
+XMTRIM1 trim1_drain in_gate AVSS AVSS sg13_hv_nmos w=4.8u l=6u $ 0.16 uA step
+XCTRIM1 trim1_steer IREF trim1_drain AVSS sg13_hv_nmos w=9.6u l=1u $ cascode
 XSTRIM1ON sum_cascode GT1 trim1_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT1 is high
 XSTRIM1OFF AVDD GT1B trim1_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
-XMTRIM2 trim2_drain in_gate AVSS AVSS sg13_hv_nmos w=3.2u l=2u $ 0.32 uA step
-XCTRIM2 trim2_steer IREF trim2_drain AVSS sg13_hv_nmos w=6.4u l=1u $ cascode
+XMTRIM2 trim2_drain in_gate AVSS AVSS sg13_hv_nmos w=9.6u l=6u $ 0.32 uA step
+XCTRIM2 trim2_steer IREF trim2_drain AVSS sg13_hv_nmos w=19.2u l=1u $ cascode
 XSTRIM2ON sum_cascode GT2 trim2_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT2 is high
 XSTRIM2OFF AVDD GT2B trim2_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
-XMTRIM3 trim3_drain in_gate AVSS AVSS sg13_hv_nmos w=6.4u l=2u $ 0.64 uA step
-XCTRIM3 trim3_steer IREF trim3_drain AVSS sg13_hv_nmos w=12.8u l=1u $ cascode
+XMTRIM3 trim3_drain in_gate AVSS AVSS sg13_hv_nmos w=19.2u l=6u $ 0.64 uA step
+XCTRIM3 trim3_steer IREF trim3_drain AVSS sg13_hv_nmos w=38.4u l=1u $ cascode
 XSTRIM3ON sum_cascode GT3 trim3_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT3 is high
 XSTRIM3OFF AVDD GT3B trim3_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
-XMTRIM4 trim4_drain in_gate AVSS AVSS sg13_hv_nmos w=12.8u l=2u $ 1.28 uA step
-XCTRIM4 trim4_steer IREF trim4_drain AVSS sg13_hv_nmos w=25.6u l=1u $ cascode
+XMTRIM4 trim4_drain in_gate AVSS AVSS sg13_hv_nmos w=38.4u l=6u $ 1.28 uA step
+XCTRIM4 trim4_steer IREF trim4_drain AVSS sg13_hv_nmos w=76.8u l=1u $ cascode
 XSTRIM4ON sum_cascode GT4B trim4_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT4B is high
 XSTRIM4OFF AVDD GT4 trim4_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
 

@@ -30,28 +30,30 @@ emit "* Input reference"
 emit "* Each reference stack passes its current through a resistor from the cascode"
 emit "* gate down to the mirror gate, which sets the mirror drain near 0.2 V."
 emit "XRIN IREF in_gate AVSS rppd w=0.5u l=$resistor_length b=0 \$ 20 kOhm, mirror drain near 0.2 V"
-emit "XMIN in_drain in_gate AVSS AVSS sg13_hv_nmos w=100u l=2u ng=20 \$ 10 uA, moderate inversion"
+emit "XMIN in_drain in_gate AVSS AVSS sg13_hv_nmos w=300u l=6u ng=20 \$ 10 uA, moderate inversion, L=6u like the trim cells"
 emit "XCIN in_gate IREF in_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 \$ wide cascode for low saturation voltage"
 
 # Add the output copy
 emit ""
 emit "* Constant copy out of IBOUT"
-emit "XMOUT out_drain in_gate AVSS AVSS sg13_hv_nmos w=100u l=2u ng=20 \$ 10 uA copy"
+emit "XMOUT out_drain in_gate AVSS AVSS sg13_hv_nmos w=300u l=6u ng=20 \$ 10 uA copy"
 emit "XCOUT IBOUT IREF out_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 \$ cascode"
 
 # Add the fixed part
 emit ""
 emit "* Fixed part of the trimmed reference, 8.72 uA"
-emit "XMFIX fix_drain in_gate AVSS AVSS sg13_hv_nmos w=87.2u l=2u ng=16 \$ 8.72 uA, gain at GT = -16"
+emit "XMFIX fix_drain in_gate AVSS AVSS sg13_hv_nmos w=261.6u l=6u ng=16 \$ 8.72 uA, gain at GT = -16"
 emit "XCFIX sum_cascode IREF fix_drain AVSS sg13_hv_nmos w=174.4u l=1u ng=16 \$ cascode"
 
 # Add the gain trim cells
 # Bit 4 adds its step on GT4B, which turns the two's complement code into offset binary.
+# Code 0 to -1 swaps the 16-step cell for the other four, so the cells and the mirror they
+# copy are 6 um long: at L = 2 um their spread moved that step by up to 0.9% of the gain.
 emit ""
 emit "* Gain trim cells of 0.08 uA steps, offset binary"
 foreach {bit weight on off} {0 1 GT0 GT0B 1 2 GT1 GT1B 2 4 GT2 GT2B 3 8 GT3 GT3B 4 16 GT4B GT4} {
-    set width [expr {0.8 * $weight}]
-    emit "XMTRIM$bit trim${bit}_drain in_gate AVSS AVSS sg13_hv_nmos w=[format %g $width]u l=2u \$ [format %g [expr {0.08 * $weight}]] uA step"
+    set width [expr {2.4 * $weight}]
+    emit "XMTRIM$bit trim${bit}_drain in_gate AVSS AVSS sg13_hv_nmos w=[format %g $width]u l=6u \$ [format %g [expr {0.08 * $weight}]] uA step"
     emit "XCTRIM$bit trim${bit}_steer IREF trim${bit}_drain AVSS sg13_hv_nmos w=[format %g [expr {2 * $width}]]u l=1u \$ cascode"
     emit "XSTRIM${bit}ON sum_cascode $on trim${bit}_steer AVSS sg13_hv_nmos w=1u l=0.45u \$ adds the step when $on is high"
     emit "XSTRIM${bit}OFF AVDD $off trim${bit}_steer AVSS sg13_hv_nmos w=1u l=0.45u \$ dumps the step otherwise"

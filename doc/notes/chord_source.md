@@ -25,3 +25,6 @@ The copy keeps a low-pass, now 50 kOhm and 15 pF. Without it the same psrr run g
 
 ## Unit size
 The 1 uA unit grew from w=10u l=2u to w=10u l=10u, which brings its current spread from 2.9% to 0.78% sigma (100-seed Monte Carlo of a 1-unit and a 64-unit branch at tt). The 64-unit branch holds its current within 0.015% from a 0.7 V tail down to 0.45 V at all three corners. Each branch is simulated as one multi-finger device of k units, whose mismatch the kit scales with 1/sqrt(w l) like the average of k units.
+
+## Gain trim cells
+After the ratio trim, two of 20 mismatch samples at tt still missed the stretch limit of 1% plus 1 mV, 0.8 to 0.9% low at chord 7 step 15, the endpoint that sets the gain, after GT = -1 and GT = -4. The gain trim is offset binary, so code 0 to -1 swaps the 16-step cell for the other four, and those cells were w=0.8u l=2u a step, about 11% sigma of a step each, while the solver takes every step as exactly 0.8%. The reference mirror, the fixed part and the trim cells are now 6 um long at the same W/L. In `signoff sim signoff/olidec.toml trim --corner tt` on the schematic every one of the 20 samples then keeps all 32 trimmed endpoints within 1% plus 1 mV, the worst endpoint falls from 0.81 to 0.70 of the limit, and the untrimmed gain's spread from 1.7% to 0.95% sigma.

@@ -51,6 +51,8 @@ A figure in bold misses its target.
 | idle steer node above the 0.5 V tail, V | at most 0.15 | **0.198** | **0.214** | **0.196** | **0.232** |
 | largest gain trim error, % | within 0.2 | 0.152 | 0.0722 | 0.168 | 0.0407 |
 
+These chord source runs came before its reference mirror and gain trim cells grew from 2 um to 6 um long. Run again with the longer cells, slow and cold gives 0.308% for the unit and 0.149% for the largest gain trim error, and fast and hot at 3.0 V gives 0.418% and 0.107%. The other figures of the table moved by less than 1 mV or 0.001%.
+
 ### Commutator
 
 | Figure | Target | slow and cold | fast and hot at 3.0 V | ss, bcs passives | ff, wcs passives |
