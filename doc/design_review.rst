@@ -116,7 +116,7 @@ is covered by a bench or test of the project, whose figures stand in the README'
    * - R14
      - After the ratio error, each chord's gain error spread like a 1 uA unit of 2 to 3% sigma.
      - A sample missed even with an ideal ratio trim.
-     - The unit grew from 10u/2u to 10u/10u, 0.78% sigma in a 100-seed Monte Carlo, keeping the tail's headroom.
+     - The unit grew from 10u/2u to 10u/10u, 0.78% sigma in a 100-seed Monte Carlo whose deck is not kept, keeping the tail's headroom.
      - Project row ``endpoint_error_mismatch`` and stretch row ``endpoint_error_1pct`` over 20 samples, row
        ``tail_headroom``.
    * - R15

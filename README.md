@@ -14,30 +14,34 @@ The decoder multiplies two currents. A step DAC sets the position inside a chord
 
 ## Results
 
-Every figure below comes from the schematic, with kit devices and no layout extracted, in the sign-off run of `make test` (`signoff run signoff/olidec.toml -j 8`) on this version. Where a row judges three corners, you see the typical figure and the worst one. The trim bench also runs 20 mismatch samples at tt, with fixed seeds. Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`.
+Every figure below comes from the schematic, with kit devices and no layout extracted, in the sign-off run of `make test` (`signoff run -j 8 signoff/olidec.toml`) on a clean clone of this version, which took 14 minutes and 75 CPU-minutes on 8 cores and ended SIGNOFF OPEN. Where a row judges three corners, you see the typical figure and the worst one. The trim bench also runs 20 mismatch samples at tt, with fixed seeds. Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`. The rows that the specification judges on the extracted core (endpoint_error, the four psrr rows, settle_fall and settle_rise) run on the schematic core until the core is drawn.
 
 | Row | Limit | At tt | Worst corner or sample |
 |---|---|---|---|
 | function_tt | 0 words off | 0 | |
 | function | 0 words off | 0 | 0 at each corner |
-| hbt_vce | at most 1.2 V | 0.929 V | 0.956 V at fast_hot |
-| endpoint_error | at most 1.0 of the limit | 0.237 | 0.412 at fast_hot |
-| dnl | at most 0.5 step | 0.094 | 0.100 at slow_cold |
-| offset | at most 1 mV | 0.0002 mV | 0.63 mV in mismatch sample 5 |
-| endpoint_error_1pct (stretch) | yield at least 0.95 | | 0 over 20 samples, missed |
-| psrr_3k4_pos, psrr_3k4_neg | at least 46 dB | 54.4 dB | 47.5 dB at fast_hot |
-| psrr_1m_pos, psrr_1m_neg | at least 30 dB | 35.3 dB | 34.3 dB at fast_hot |
-| settle_fall, settle_rise | at most 5 us | 0.93 us | 1.14 us at slow_cold |
-| power | at most 4 mW | 2.69 mW | |
-| stability_dm | at least 60 deg | 92.0 deg | 84.2 deg at fast_hot |
-| stability_cm | at least 45 deg | 77.7 deg | 71.4 deg at fast_hot |
-| startup (own) | at most 5 mV | 0.0004 mV | 0.0093 mV at slow_cold |
-| tail_headroom (own) | at least 0.45 V | 0.500 V | 0.499 V at slow_cold |
-| transimpedance (own) | at most 0.1% | 0.0011% | 0.0014% at fast_hot |
-| endpoint_error_mismatch (own) | at most 1.0 of the limit in 20 samples | | 4.66 in sample 7, missed |
+| hbt_vce | at most 1.2 V | 0.897 V | 0.915 V at fast_hot |
+| endpoint_error | at most 1.0 of the limit | 0.218 | 0.402 at fast_hot |
+| dnl | at most 0.5 step | 0.095 | 0.113 at slow_cold |
+| offset | at most 1 mV | | 0.63 mV in mismatch sample 10 |
+| endpoint_error_1pct (stretch) | yield at least 0.95 | | 1.0 over 20 samples |
+| psrr_3k4_pos, psrr_3k4_neg | at least 46 dB | 58.2 dB | 47.8 dB at fast_hot |
+| psrr_1m_pos, psrr_1m_neg | at least 30 dB | 55.0 dB | 52.5 dB at fast_hot |
+| settle_fall, settle_rise | at most 5 us | 0.93 us | 1.12 us at slow_cold |
+| power | at most 4 mW | 2.82 mW | |
+| stability_dm | at least 60 deg | 89.1 deg | 83.9 deg at fast_hot |
+| stability_cm | at least 45 deg | 76.1 deg | 71.2 deg at fast_hot |
+| startup (own) | at most 5 mV | 0.0 mV | 0.0 mV at each corner |
+| tail_headroom (own) | at least 0.45 V | 0.495 V | 0.495 V at slow_cold |
+| tail_peak (own) | at most 0.9 V | 0.705 V | 0.727 V at fast_hot |
+| hbt_vbe_min (own) | at least 0 V | 0.388 V | 0.265 V at fast_hot |
+| transimpedance (own) | at most 0.1% | 0.0010% | 0.0014% at fast_hot |
+| endpoint_error_mismatch (own) | at most 1.0 of the limit in 20 samples | | 0.696 in sample 10 |
 | model_agreement, model_sndr | | not built yet | |
 | logic_bench, logic_reset | | not built yet | |
 | flow_route and the four flow slacks | | not built yet | |
+
+The stability rows take the least margin of four states inside the whole chain (chord 0 step 0 and chord 7 step 15, both signs). The startup figure is the difference of two averages of the output, 20 us after AVDD reaches 90% and at 60 us, and it prints as zero because the two agree to ngspice's last digit.
 
 ## Ports
 
