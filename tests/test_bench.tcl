@@ -23,3 +23,12 @@ case "the tighter retry sets reltol 1e-4 ahead of the control block" {
 case "a deck without a control block fails the tighter retry" {
     bench::tighter_tolerance "* bench\ntran 50n 84u\n"
 } {error: *no control block}
+case "ratio code -21 sets RTN4, RTN2 and RTN0 and no RTP line" {
+    set lines [bench::lines 0xD5 {ratio -21}]
+    list [dict get $lines RTN5][dict get $lines RTN4][dict get $lines RTN3][dict get $lines RTN2][dict get $lines RTN1][dict get $lines RTN0] \
+        [dict get $lines RTP4][dict get $lines RTP3][dict get $lines RTP2][dict get $lines RTP1][dict get $lines RTP0]
+} {010101 00000}
+case "gain code -1 sets GT0 to GT4 and leaves the ratio lines low" {
+    set lines [bench::lines 0xAA {gain -1}]
+    list [dict get $lines GT4][dict get $lines GT0] [dict get $lines RTP0][dict get $lines RTN0] [dict get $lines K64]
+} {11 00 1}

@@ -24,3 +24,19 @@ The switch rail no longer dips at a chord change, so a word settles with the con
 
 ## Stopped benches
 GNU timeout puts its command in a process group of its own, so a bench that signoff stopped left its ngspice running. bench::attempt now runs ngspice under `timeout --foreground`, which keeps it in the bench's group. tests/test_stop.tcl stops a bench's group and checks that its simulator ran in that group and is gone.
+
+## Result
+The clean-clone sign-off run of `.ci/run` on 8 cores took 14 minutes and 75 CPU-minutes, against 60 minutes and 310 CPU-minutes before. Each bench's own simulation time in that run, with every core busy, is below. A bench's `minutes` in signoff/olidec.toml is at least twice its longest time here.
+
+| Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| chain_tt | 352 s | | |
+| chain | 96 s | 97 s | 90 s |
+| trim | 71 s, and 89 s at most in each of 20 mismatch samples (1547 s in all) | 74 s | 69 s |
+| dnl | 313 s | 344 s | 292 s |
+| psrr | 25 s | 29 s | 95 s |
+| stab | 64 s | 70 s | 404 s |
+| levels | 35 s | 34 s | 31 s |
+| power | 9 s | | |
+
+stab at fast_hot is the longest bench of its corner because every operating point there steps its sources (doc/notes/benches.md). The plain decks (settle, startup, transimpedance and the block benches) print no times of their own and take under 80 s each.
