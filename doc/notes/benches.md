@@ -7,7 +7,7 @@ ngspice in batch mode runs a `.tran` line of the netlist and then again on `run`
 A `.meas` result line carries its window after the number (`vod = 2.4e-04 from= ... to= ...`). The bench parser takes the number and the window, and a line it cannot read gives no value, which stops the bench.
 
 ## Mismatch samples that stalled
-In 8 of the 20 mismatch samples of the trim bench at tt, on the schematic, the endpoint transient stopped 30 to 130 ns after a chord change on the positive side, with a timestep too small in a Q4 device of the quad. The kit's npn13G2 carries a self-heating node, and gear's step control stalled there with a largest step of 100 ns. A stalled transient is now run again with a fifth of its largest step, at most twice, and the bench prints each retry. Seven of the eight run through at 20 ns. Sample 10 stalls again at 72.03 us and runs through at 4 ns, the second retry. The nominal corners never stalled. The cause inside the model was not found, so the retry works round it in the bench, and a sample that still stalls after two retries stops the bench.
+In 8 of the 20 mismatch samples of the trim bench at tt, on the schematic, the endpoint transient stopped 30 to 130 ns after a chord change on the positive side, with a timestep too small in a Q4 device of the quad. The kit's npn13G2 carries a self-heating node, and gear's step control stalled there with a largest step of 100 ns. A stalled transient was then run again with a fifth of its largest step, at most twice. Seven of the eight ran through at 20 ns, and sample 10 at 4 ns. The stalls came from the tail jumping at chord changes (doc/notes/chord_source.md), and since the switch rail fixed that no sample has stalled. bench::run now runs a stalled transient again at reltol 1e-4, then also with a fifth of its largest step, prints each retry, and stops the bench when the last retry stalls too.
 
 ## An operating point stepped from zero
 At fast_hot the supply rejection bench's operating point does not hold to the nodeset taken from the power-up run. ngspice's dynamic gmin stepping fails, and source stepping then completes it. The bench passes that warning only where a later stepping completed, and it checks that the operating point's output lies within 1 mV of the powered-up level before it reads the rejection. In the run of `signoff sim signoff/olidec.toml psrr --corner fast_hot` on the schematic, the two agreed within 0.002 mV in each sign.

@@ -39,4 +39,4 @@ The clean-clone sign-off run of `.ci/run` on 8 cores took 14 minutes and 75 CPU-
 | levels | 35 s | 34 s | 31 s |
 | power | 9 s | | |
 
-stab at fast_hot is the longest bench of its corner because every operating point there steps its sources (doc/notes/benches.md). The plain decks (settle, startup, transimpedance and the block benches) print no times of their own and take under 80 s each.
+stab at fast_hot is the longest bench of its corner because every operating point there steps its sources (doc/notes/benches.md). The plain decks print no times of their own. Run alone at tt with `signoff sim`, settle took 68 s, startup 70 s, transimpedance 9 s and the longest block bench 40 s.
