@@ -1,6 +1,6 @@
 # Olidec
 
-Olidec is an A-law decoding DAC hard macro for the receive path of a voice-band PCM codec on IHP SG13G2. It takes an 8-bit A-law word and gives a fully differential output of 1.0 V peak full scale, from a 3.0 to 3.6 V analog supply that it shares with the codec's DSP. Gain and offset are trimmed once at test through two 5-bit pins.
+Olidec is an A-law decoding DAC hard macro for the receive path of a voice-band PCM codec on IHP SG13G2. It takes an 8-bit A-law word and gives a fully differential output of 1.0 V peak full scale, from a 3.0 to 3.6 V analog supply that it shares with the codec's DSP. Gain, offset and the multiplier's area ratio are trimmed once at test through two 5-bit pins and one 6-bit pin.
 
 The decoder multiplies two currents. A step DAC sets the position inside a chord as a modulation index x = n/64, a chord source sets the chord's weight as a binary-weighted tail current k u, and a Gilbert gain cell of npn13G2 devices forms their product k u x. One 6-bit step DAC therefore serves every chord, and the companding law lives in current ratios rather than in a large resistor array. A ratio trim between the step DAC and the quad's diodes cancels the quad's area mismatch. A commutator applies the sign and a two-stage fully differential I/V converter makes the voltage.
 
@@ -78,7 +78,7 @@ You need the tools of this machine's image: ngspice 45 with its XSPICE code mode
 | Command | What it does |
 |---|---|
 | `make` | simulates the chain's short sequence of 16 words through the register at the typical corner, in about two minutes, and prints each word's level against its companded ideal |
-| `make unit` | runs the Tcl unit tests of the A-law levels, the measurements and the trim solver |
+| `make unit` | runs the Tcl unit tests of the A-law levels, the measurements, the three trim solvers, the bench helpers, the register and a stopped bench; a failing case listed in tests/known_misses.txt prints and does not fail |
 | `make test` | runs the unit tests, then `signoff run -j N` on every configuration in signoff/, with N the machine's core count |
 
 `.ci/run` installs what the project uses and calls `make test`.
@@ -92,5 +92,5 @@ You need the tools of this machine's image: ngspice 45 with its XSPICE code mode
 | bench/ | ngspice decks and Tcl benches, and bench/blocks/ for the block benches |
 | scripts/ | A-law levels, endpoint and DNL measurement, trim procedure |
 | signoff/ | configuration, the copied limits file, the open items |
-| tests/ | unit tests |
-| doc/ | design review table and design notes |
+| tests/ | unit tests, and cases/ with the runner's and the stopped bench's own inputs |
+| doc/ | design review table, and design notes in doc/notes/ (each block's failures, the crossings, the sign-off run time) |
