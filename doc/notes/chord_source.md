@@ -23,7 +23,7 @@ The chord level shifters now run from the block's own switch rail, a follower on
 
 The figures after the change come from the sign-off run of `make test` (rows tail_peak, hbt_vbe_min and the psrr rows at tt), with the copy's low-pass at 50 kOhm as below, and those before it from the first chain's sign-off run and the trim bench's waveform.
 
-The copy keeps a low-pass, now 50 kOhm and 15 pF. With 100 kOhm, `signoff sim signoff/olidec.toml psrr --corner tt` gave 58.9 and 68.8 dB at 1 MHz, and without the low-pass 43.2 and 44.1 dB. In a one-word power-up deck written by bench::stepped_deck at slow_cold, the chain at chord 7 step 15 still stood 2.0 mV below its settled level 20 us into the power-up with 100 kOhm, and 0.002 mV with 50 kOhm, so the benches keep their 20 us power-up.
+The copy keeps a low-pass, now 50 kOhm and 15 pF. With 100 kOhm, `signoff sim signoff/olidec.toml psrr --corner tt` gave 58.9 and 68.8 dB at 1 MHz, and without the low-pass 43.2 and 44.1 dB. In a one-word power-up deck written by bench::stepped_deck at slow_cold, the chain at chord 7 step 15 still stood 2.0 mV below its settled level 20 us into the power-up with 100 kOhm, and 0.002 mV with 50 kOhm, so the benches keep their 20 us power-up. The 100 kOhm residue had failed the stability bench at slow_cold in the first sign-off run of this design, whose operating point at chord 7 step 15 came out 1.18 mV from its powered-up level against the bench's 1 mV check.
 
 ## Unit size
 The 1 uA unit grew from w=10u l=2u to w=10u l=10u, which brings its current spread from 2.9% to 0.78% sigma (a 100-seed Monte Carlo of a 1-unit and a 64-unit branch at tt, in a deck that is not kept in the project). The 64-unit branch holds its current within 0.015% from a 0.7 V tail down to 0.45 V at all three corners. Each branch is simulated as one multi-finger device of k units, whose mismatch the kit scales with 1/sqrt(w l) like the average of k units.
