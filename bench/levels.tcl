@@ -10,10 +10,10 @@ set last [alaw::encode 1 7 15]
 set probes {
     emitter {v(xdut.xcore.emitter)}
     tail {v(xdut.tail)}
-    collector_p {v(xdut.xcore.xquad.collector_p)}
-    collector_n {v(xdut.xcore.xquad.collector_n)}
-    cascode_p_vds {v(xdut.xcore.cp) - v(xdut.xcore.xquad.collector_p)}
-    cascode_n_vds {v(xdut.xcore.cn) - v(xdut.xcore.xquad.collector_n)}
+    collector_p {v(xdut.xcore.collector_p)}
+    collector_n {v(xdut.xcore.collector_n)}
+    cascode_p_vds {v(xdut.xcore.cp) - v(xdut.xcore.collector_p)}
+    cascode_n_vds {v(xdut.xcore.cn) - v(xdut.xcore.collector_n)}
     bus1_vsd {v(avdd) - v(xdut.xcore.bus1)}
     bus2_vsd {v(avdd) - v(xdut.xcore.bus2)}
 }

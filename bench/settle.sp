@@ -3,7 +3,7 @@
 .param vdd=3.3 dvdd=1.2
 VAVDD avdd_source 0 pwl(0 0 5u {vdd})
 .include fixture.inc
-.include ../spice/olidec_core.spice
+.include ../build/spice/olidec_core.spice
 .include ../spice/olidec_dac.spice
 
 * register clock, reset and words
@@ -53,8 +53,8 @@ let drain_excursion_v = drain_p_max - drain_p_min
 if drain_n_max - drain_n_min > drain_excursion_v
   let drain_excursion_v = drain_n_max - drain_n_min
 end
-let vbc_q3 = v(xdut.xcore.d1) - v(xdut.xcore.xquad.collector_p)
-let vbc_q4 = v(xdut.xcore.d2) - v(xdut.xcore.xquad.collector_n)
+let vbc_q3 = v(xdut.xcore.d1) - v(xdut.xcore.collector_p)
+let vbc_q4 = v(xdut.xcore.d2) - v(xdut.xcore.collector_n)
 meas tran vbc_q3_max max vbc_q3 from=19.9u to=40u
 meas tran vbc_q4_max max vbc_q4 from=19.9u to=40u
 let vbc_max_v = vbc_q3_max

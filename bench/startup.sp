@@ -3,7 +3,7 @@
 .param vdd=3.3 dvdd=1.2
 VAVDD avdd_source 0 pwl(0 0 10u {vdd})
 .include fixture.inc
-.include ../spice/olidec_core.spice
+.include ../build/spice/olidec_core.spice
 .include ../spice/olidec_dac.spice
 
 * register loads chord 6 step 15, positive (word 0xBA = 10111010), from the first clock

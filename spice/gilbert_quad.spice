@@ -1,5 +1,5 @@
 * Gilbert gain cell
-.subckt gilbert_quad AVDD AVSS D1 D2 EMITTER TAIL RET IBIAS CP CN
+.subckt gilbert_quad AVDD AVSS D1 D2 EMITTER TAIL RET IBIAS CP CN COLLECTOR_P COLLECTOR_N
 
 * Diodes D1 and D2
 XQD1_01 D1 D1 EMITTER AVSS npn13G2 Nx=1 $ diode D1, 1 of 16, Nx=1 so each draws its own area
@@ -41,42 +41,42 @@ XQD2_16 D2 D2 EMITTER AVSS npn13G2 Nx=1 $ diode D2, 16 of 16, Nx=1 so each draws
 XRE EMITTER AVSS AVSS rppd w=2u l=60u b=0 $ about 8 kOhm, 0.5 V at 64 uA
 
 * Pair Q3 and Q4
-XQ3_01 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 1 of 16, Nx=1 so each draws its own area
-XQ3_02 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 2 of 16, Nx=1 so each draws its own area
-XQ3_03 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 3 of 16, Nx=1 so each draws its own area
-XQ3_04 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 4 of 16, Nx=1 so each draws its own area
-XQ3_05 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 5 of 16, Nx=1 so each draws its own area
-XQ3_06 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 6 of 16, Nx=1 so each draws its own area
-XQ3_07 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 7 of 16, Nx=1 so each draws its own area
-XQ3_08 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 8 of 16, Nx=1 so each draws its own area
-XQ3_09 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 9 of 16, Nx=1 so each draws its own area
-XQ3_10 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 10 of 16, Nx=1 so each draws its own area
-XQ3_11 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 11 of 16, Nx=1 so each draws its own area
-XQ3_12 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 12 of 16, Nx=1 so each draws its own area
-XQ3_13 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 13 of 16, Nx=1 so each draws its own area
-XQ3_14 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 14 of 16, Nx=1 so each draws its own area
-XQ3_15 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 15 of 16, Nx=1 so each draws its own area
-XQ3_16 collector_p D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 16 of 16, Nx=1 so each draws its own area
-XQ4_01 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 1 of 16, Nx=1 so each draws its own area
-XQ4_02 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 2 of 16, Nx=1 so each draws its own area
-XQ4_03 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 3 of 16, Nx=1 so each draws its own area
-XQ4_04 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 4 of 16, Nx=1 so each draws its own area
-XQ4_05 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 5 of 16, Nx=1 so each draws its own area
-XQ4_06 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 6 of 16, Nx=1 so each draws its own area
-XQ4_07 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 7 of 16, Nx=1 so each draws its own area
-XQ4_08 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 8 of 16, Nx=1 so each draws its own area
-XQ4_09 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 9 of 16, Nx=1 so each draws its own area
-XQ4_10 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 10 of 16, Nx=1 so each draws its own area
-XQ4_11 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 11 of 16, Nx=1 so each draws its own area
-XQ4_12 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 12 of 16, Nx=1 so each draws its own area
-XQ4_13 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 13 of 16, Nx=1 so each draws its own area
-XQ4_14 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 14 of 16, Nx=1 so each draws its own area
-XQ4_15 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 15 of 16, Nx=1 so each draws its own area
-XQ4_16 collector_n D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 16 of 16, Nx=1 so each draws its own area
+XQ3_01 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 1 of 16, Nx=1 so each draws its own area
+XQ3_02 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 2 of 16, Nx=1 so each draws its own area
+XQ3_03 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 3 of 16, Nx=1 so each draws its own area
+XQ3_04 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 4 of 16, Nx=1 so each draws its own area
+XQ3_05 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 5 of 16, Nx=1 so each draws its own area
+XQ3_06 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 6 of 16, Nx=1 so each draws its own area
+XQ3_07 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 7 of 16, Nx=1 so each draws its own area
+XQ3_08 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 8 of 16, Nx=1 so each draws its own area
+XQ3_09 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 9 of 16, Nx=1 so each draws its own area
+XQ3_10 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 10 of 16, Nx=1 so each draws its own area
+XQ3_11 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 11 of 16, Nx=1 so each draws its own area
+XQ3_12 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 12 of 16, Nx=1 so each draws its own area
+XQ3_13 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 13 of 16, Nx=1 so each draws its own area
+XQ3_14 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 14 of 16, Nx=1 so each draws its own area
+XQ3_15 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 15 of 16, Nx=1 so each draws its own area
+XQ3_16 COLLECTOR_P D1 TAIL AVSS npn13G2 Nx=1 $ Q3, 16 of 16, Nx=1 so each draws its own area
+XQ4_01 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 1 of 16, Nx=1 so each draws its own area
+XQ4_02 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 2 of 16, Nx=1 so each draws its own area
+XQ4_03 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 3 of 16, Nx=1 so each draws its own area
+XQ4_04 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 4 of 16, Nx=1 so each draws its own area
+XQ4_05 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 5 of 16, Nx=1 so each draws its own area
+XQ4_06 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 6 of 16, Nx=1 so each draws its own area
+XQ4_07 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 7 of 16, Nx=1 so each draws its own area
+XQ4_08 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 8 of 16, Nx=1 so each draws its own area
+XQ4_09 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 9 of 16, Nx=1 so each draws its own area
+XQ4_10 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 10 of 16, Nx=1 so each draws its own area
+XQ4_11 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 11 of 16, Nx=1 so each draws its own area
+XQ4_12 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 12 of 16, Nx=1 so each draws its own area
+XQ4_13 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 13 of 16, Nx=1 so each draws its own area
+XQ4_14 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 14 of 16, Nx=1 so each draws its own area
+XQ4_15 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 15 of 16, Nx=1 so each draws its own area
+XQ4_16 COLLECTOR_N D2 TAIL AVSS npn13G2 Nx=1 $ Q4, 16 of 16, Nx=1 so each draws its own area
 
 * Collector cascodes
-XMCP CP IBIAS collector_p AVSS sg13_hv_nmos w=40u l=0.5u ng=4 $ wide, so VGS moves under 0.3 V from 10 nA to 64 uA
-XMCN CN IBIAS collector_n AVSS sg13_hv_nmos w=40u l=0.5u ng=4 $ matches XMCP
+XMCP CP IBIAS COLLECTOR_P AVSS sg13_hv_nmos w=40u l=0.5u ng=4 $ wide, so VGS moves under 0.3 V from 10 nA to 64 uA
+XMCN CN IBIAS COLLECTOR_N AVSS sg13_hv_nmos w=40u l=0.5u ng=4 $ matches XMCP
 
 * Cascode gate replica
 XMGR IBIAS IBIAS stack_middle AVSS sg13_hv_nmos w=40u l=0.5u ng=4 $ cascode replica at 10 uA

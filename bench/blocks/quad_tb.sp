@@ -63,7 +63,7 @@ RBIAS AVDD IBIAS 1G
 VCP CP 0 dc 1.65 pwl(0 0 10u {vdd/2})
 VCN CN 0 dc 1.65 pwl(0 0 10u {vdd/2})
 
-XDUT AVDD 0 D1 D2 EMITTER TAIL RET IBIAS CP CN gilbert_quad
+XDUT AVDD 0 D1 D2 EMITTER TAIL RET IBIAS CP CN collector_p collector_n gilbert_quad
 
 .control
 set num_threads=1
@@ -104,12 +104,12 @@ foreach kk 1 64
     let vce = vector(4)
     let vce[0] = v(d1) - v(emitter)
     let vce[1] = v(d2) - v(emitter)
-    let vce[2] = v(xdut.collector_p) - v(tail)
-    let vce[3] = v(xdut.collector_n) - v(tail)
+    let vce[2] = v(collector_p) - v(tail)
+    let vce[3] = v(collector_n) - v(tail)
     let vce_max = vce_max + (vecmax(vce) - vce_max)*(vecmax(vce) gt vce_max)
     let vbc = vector(2)
-    let vbc[0] = v(d1) - v(xdut.collector_p)
-    let vbc[1] = v(d2) - v(xdut.collector_n)
+    let vbc[0] = v(d1) - v(collector_p)
+    let vbc[1] = v(d2) - v(collector_n)
     let vbc_max = vbc_max + (vecmax(vbc) - vbc_max)*(vecmax(vbc) gt vbc_max)
 
     * Cascode and return headroom
@@ -131,12 +131,12 @@ foreach kk 1 64
     if index = 0
       let v_e_c0 = v(emitter)
       let v_tail_c0 = v(tail)
-      let v_collector_c0 = v(xdut.collector_p)
+      let v_collector_c0 = v(collector_p)
     end
     if index = 5
       let v_e_c7 = v(emitter)
       let v_tail_c7 = v(tail)
-      let v_collector_c7 = v(xdut.collector_p)
+      let v_collector_c7 = v(collector_p)
     end
     destroy all
     let index = index + 1
@@ -146,12 +146,12 @@ end
 * Power-up
 echo "quad_tb: power-up, AVDD ramp of 10 us"
 tran 20n 20u uic
-let vce_q3 = v(xdut.collector_p) - v(tail)
-let vce_q4 = v(xdut.collector_n) - v(tail)
+let vce_q3 = v(collector_p) - v(tail)
+let vce_q4 = v(collector_n) - v(tail)
 let vce_d1 = v(d1) - v(emitter)
 let vce_d2 = v(d2) - v(emitter)
-let vbc_q3 = v(d1) - v(xdut.collector_p)
-let vbc_q4 = v(d2) - v(xdut.collector_n)
+let vbc_q3 = v(d1) - v(collector_p)
+let vbc_q4 = v(d2) - v(collector_n)
 
 * Preset each measure, since a failed one keeps the value it held.
 let missing = -1e30

@@ -21,8 +21,9 @@ proc bench::corner {} {
         dvdd [setting SIGNOFF_DVDD] name [setting SIGNOFF_CORNER]]
 }
 
-# Give the lines that load the models, the cells and the levels above them
-# A bench that probes inside the analog top gives its own copy of olidec_dac.
+# Give the lines that load the models, the cells and the level above them
+# The core is a listed cell, drawn and extracted, so it comes with the netlist. A bench that
+# probes inside the analog top gives its own copy of olidec_dac.
 proc bench::preamble {{top ""}} {
     variable root
     if {$top eq ""} {
@@ -31,7 +32,6 @@ proc bench::preamble {{top ""}} {
     set lines {}
     lappend lines ".include \"[setting SIGNOFF_HEADER]\""
     lappend lines ".include \"[setting SIGNOFF_NETLIST]\""
-    lappend lines ".include \"[file join $root spice olidec_core.spice]\""
     lappend lines ".include \"$top\""
     return [join $lines \n]
 }
@@ -361,8 +361,8 @@ namespace eval bench {
     variable hbt_positions {
         diode_d1 xdut.xcore.d1 xdut.xcore.d1 xdut.xcore.emitter
         diode_d2 xdut.xcore.d2 xdut.xcore.d2 xdut.xcore.emitter
-        pair_q3 xdut.xcore.xquad.collector_p xdut.xcore.d1 xdut.tail
-        pair_q4 xdut.xcore.xquad.collector_n xdut.xcore.d2 xdut.tail
+        pair_q3 xdut.xcore.collector_p xdut.xcore.d1 xdut.tail
+        pair_q4 xdut.xcore.collector_n xdut.xcore.d2 xdut.tail
     }
 }
 
