@@ -32,3 +32,14 @@ case "gain code -1 sets GT0 to GT4 and leaves the ratio lines low" {
     set lines [bench::lines 0xAA {gain -1}]
     list [dict get $lines GT4][dict get $lines GT0] [dict get $lines RTP0][dict get $lines RTN0] [dict get $lines K64]
 } {11 00 1}
+case "one slot length gives evenly spaced ends" {
+    lmap time [bench::slot_ends 20e-6 3 1e-6] {near [expr {$time * 1e6}]}
+} {21.0000 22.0000 23.0000}
+case "a slot list of unequal lengths gives each word its own end" {
+    lmap time [bench::slot_ends 20e-6 3 {3e-6 1e-6 2e-6}] {near [expr {$time * 1e6}]}
+} {23.0000 24.0000 26.0000}
+case "the same lengths in the other order end at the same time" {
+    near [expr {[lindex [bench::slot_ends 20e-6 3 {2e-6 1e-6 3e-6}] end] * 1e6}]
+} 26.0000
+case "a slot list of the wrong length fails" {bench::slot_ends 20e-6 3 {1e-6 1e-6}} {error: *2 slot lengths for 3 words}
+case "a garbled slot length fails" {bench::slot_ends 20e-6 2 {1e-6 1u}} {error: *not a time*}

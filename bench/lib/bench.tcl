@@ -201,12 +201,14 @@ proc bench::static_lines {word {trims {}}} {
 # A full operating point of the chain does not converge in ngspice (gmin and source stepping
 # fail, and the transient fallback meets NaN in the HBTs' self-heating), so the macro is powered
 # up from zero in a transient and then steps through the words. Each probe is a name and an
-# expression, averaged over the end of every word's slot as NAME_WORD.
+# expression, averaged over the end of every word's slot as NAME_WORD. The slot is one length
+# for every word, or a list with one length for each word.
 proc bench::stepped_deck {name words avdd temp {trims {}} {probes {}} {after ""} {slot 1.2e-6} {top ""}} {
     set dvdd [setting SIGNOFF_DVDD]
     set start 20e-6
     set edge 200e-12
-    set stop [expr {$start + [llength $words] * $slot}]
+    set ends [slot_ends $start [llength $words] $slot]
+    set stop [lindex $ends end]
 
     # Build one PWL source for each decoded line
     set levels {}
@@ -219,9 +221,7 @@ proc bench::stepped_deck {name words avdd temp {trims {}} {probes {}} {after ""}
     dict for {line sequence} $levels {
         set level [lindex $sequence 0]
         set points [list 0 [expr {$level * $dvdd}]]
-        set time $start
-        foreach next [lrange $sequence 1 end] {
-            set time [expr {$time + $slot}]
+        foreach next [lrange $sequence 1 end] time [lrange $ends 0 end-1] {
             if {$next != $level} {
                 lappend points [format %.9g $time] [expr {$level * $dvdd}] \
                     [format %.9g [expr {$time + $edge}]] [expr {$next * $dvdd}]
@@ -241,17 +241,34 @@ proc bench::stepped_deck {name words avdd temp {trims {}} {probes {}} {after ""}
     foreach {probe expression} $probes {
         append deck "let $probe = $expression\n"
     }
-    set index 0
-    foreach word $words {
-        set until [expr {$start + ($index + 1) * $slot}]
+    foreach word $words until $ends {
         foreach {probe expression} $probes {
             append deck [format "meas tran %s_%d avg %s from = %.9g to = %.9g\n" \
                 $probe $word $probe [expr {$until - 0.2e-6}] $until]
         }
-        incr index
     }
     append deck "$after\n.endc\n.end\n"
     return $deck
+}
+
+# Give the end time of each word's slot
+proc bench::slot_ends {start count slot} {
+    if {[llength $slot] == 1} {
+        set slot [lrepeat $count $slot]
+    }
+    if {[llength $slot] != $count} {
+        error "bench: [llength $slot] slot lengths for $count words"
+    }
+    set ends {}
+    set time $start
+    foreach length $slot {
+        if {![string is double -strict $length] || $length < 0.3e-6} {
+            error "bench: slot length '$length' is not a time of at least 0.3 us"
+        }
+        set time [expr {$time + $length}]
+        lappend ends $time
+    }
+    return $ends
 }
 
 # Give each probe of each word, as a dict of probe, word and value

@@ -73,13 +73,15 @@ Each procedure stops with an error instead of returning a code when a reading is
 
 ## Building and testing
 
-You need the tools of this machine's image: ngspice 45 with its XSPICE code models and ivlng, Icarus Verilog, tclsh 8.6, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending.
+You need the tools of this machine's image: ngspice 45 with its XSPICE code models and ivlng, Icarus Verilog, tclsh 8.6, Magic, KLayout with its Python module under PYTHON_EXE, the IHP SG13G2 kit under PDK_ROOT, and `signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every item that failed stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | simulates the chain's short sequence of 16 words through the register at the typical corner, in about two minutes, and prints each word's level against its companded ideal |
-| `make unit` | runs the Tcl unit tests of the A-law levels, the measurements, the three trim solvers, the bench helpers, the register and a stopped bench; a failing case listed in tests/known_misses.txt prints and does not fail |
-| `make test` | runs the unit tests, then `signoff run -j N` on every configuration in signoff/, with N the machine's core count |
+| `make` | draws and extracts the core, then simulates the chain's short sequence of 16 words through the register at the typical corner, in a few minutes, and prints each word's level against its companded ideal |
+| `make layout` | draws the core with Magic into build/layout/olidec_core.gds |
+| `make extracted` | extracts the drawn core and merges its parallel units into build/extracted/olidec_core_merged.spice, the netlist that every bench simulates |
+| `make unit` | runs the Tcl unit tests of the A-law levels, the measurements, the three trim solvers, the bench helpers, the register, a stopped bench, the extraction's merge and the own layout rule check; a failing case listed in tests/known_misses.txt prints and does not fail |
+| `make test` | runs the unit tests, then `signoff run -j N` on every configuration in signoff/, with N the machine's core count: olidec.toml for the macro's rows and olidec_core.toml for the drawn core's DRC, LVS and own rows |
 
 `.ci/run` installs what the project uses and calls `make test`.
 
@@ -88,9 +90,10 @@ You need the tools of this machine's image: ngspice 45 with its XSPICE code mode
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a file, and the levels olidec_core and olidec_dac |
+| layout/ | the Magic script of the core and its blocks, the EXTBlock marker and the own rule check of LU.b and the wide-line spaces |
 | rtl/ | the input register |
 | bench/ | ngspice decks and Tcl benches, and bench/blocks/ for the block benches |
-| scripts/ | A-law levels, endpoint and DNL measurement, trim procedure |
+| scripts/ | A-law levels, endpoint and DNL measurement, trim procedure, the extraction's merge of parallel units, the layout picture |
 | signoff/ | configuration, the copied limits file, the open items |
-| tests/ | unit tests, and cases/ with the runner's and the stopped bench's own inputs |
-| doc/ | design review table, and design notes in doc/notes/ (each block's failures, the crossings, the sign-off run time) |
+| tests/ | unit tests, cases/ with their own inputs, and faults/ with the planted faults |
+| doc/ | design review table, the core's layout picture, and design notes in doc/notes/ (each block's failures, the drawn core, the crossings, the sign-off run time) |
