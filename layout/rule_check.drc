@@ -1,6 +1,6 @@
 # Olidec layout rule check
 
-# Usage: klayout -b -r layout/rule_check.drc -rd gds=FILE -rd report=FILE ?-rd top=CELL?
+# Usage: klayout -b -r layout/rule_check.drc -rd gds=FILE -rd report=FILE ?-rd top=CELL? ?-rd labels=FILE?
 # The check measures two groups of the IHP SG13G2 layout rules on one cell (olidec_core by
 # default) and writes every marker to a KLayout report database, one category a rule.
 # LU.b marks each piece of N+ active outside an NWell that lies more than 20 um from a
@@ -26,6 +26,18 @@ rescue => error
   raise "cannot check cell #{top} of #{gds}: #{error.message}"
 end
 report("Olidec rule check of #{top}", report_path)
+
+# Write the top cell's labels, for the driver's port check
+labels_path = $labels.to_s
+unless labels_path.empty?
+  texts = []
+  layout = source.layout
+  layout.layer_indexes.each do |index|
+    source.cell_obj.shapes(index).each { |shape| texts << shape.text_string if shape.is_text? }
+  end
+  File.write(labels_path, texts.uniq.sort.join("\n") + "\n")
+  puts "rule_check: #{texts.uniq.size} labels in #{top} written to #{labels_path}"
+end
 flat
 threads(1)
 verbose(false)

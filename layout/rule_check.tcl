@@ -26,12 +26,12 @@ proc rule_check::progress {message} {
 
 # Read the options into a dictionary
 proc rule_check::options {arguments} {
-    set usage "usage: tclsh layout/rule_check.tcl ?-top CELL? ?-report FILE? ?-time_limit SECONDS? GDS"
-    set options [dict create top olidec_core report {} time_limit 600]
+    set usage "usage: tclsh layout/rule_check.tcl ?-top CELL? ?-report FILE? ?-time_limit SECONDS? ?-netlist FILE? GDS"
+    set options [dict create top olidec_core report {} time_limit 600 netlist {}]
     while {[llength $arguments] > 1} {
         set arguments [lassign $arguments name value]
         switch -- $name {
-            -top - -report - -time_limit {dict set options [string range $name 1 end] $value}
+            -top - -report - -time_limit - -netlist {dict set options [string range $name 1 end] $value}
             default {error "rule_check: unknown option $name\n$usage"}
         }
     }
@@ -79,7 +79,8 @@ proc rule_check::run_klayout {options} {
     file delete -force $report
     set limit [dict get $options time_limit]
     set command [list timeout --kill-after=10 $limit klayout -b -r [file join $here rule_check.drc] \
-        -rd gds=[dict get $options gds] -rd report=$report -rd top=[dict get $options top]]
+        -rd gds=[dict get $options gds] -rd report=$report -rd top=[dict get $options top] \
+        -rd labels=[labels_path $options]]
     progress "running KLayout with a time limit of $limit s"
     set started [clock milliseconds]
     set channel [open |[concat $command [list 2>@1]] r]
@@ -196,13 +197,79 @@ proc rule_check::figures {counts} {
     return $figures
 }
 
+# Give the file where KLayout writes the top cell's labels
+proc rule_check::labels_path {options} {
+    return [file rootname [dict get $options report]].labels
+}
+
+# Give the ports of a subcircuit in a SPICE netlist
+proc rule_check::netlist_ports {path top} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "rule_check: cannot read the netlist $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set ports {}
+    set inside 0
+    foreach line [split $text \n] {
+        if {!$inside && [string equal -nocase [lindex $line 0] .subckt] && [string equal -nocase [lindex $line 1] $top]} {
+            set ports [lrange $line 2 end]
+            set inside 1
+        } elseif {$inside && [string index $line 0] eq "+"} {
+            lappend ports {*}[lrange [string range $line 1 end] 0 end]
+        } elseif {$inside} {
+            break
+        }
+    }
+    if {!$inside} {
+        error "rule_check: the netlist $path holds no subcircuit $top"
+    }
+    set names {}
+    foreach port $ports {
+        if {[string first = $port] < 0} {
+            lappend names $port
+        }
+    }
+    return $names
+}
+
+# Check that the GDS labels every port of the netlist's subcircuit
+# It ties the GDS measured here to the netlist that the sign-off extracted from it.
+proc rule_check::check_ports {options} {
+    set path [labels_path $options]
+    if {![file isfile $path]} {
+        error "rule_check: KLayout wrote no label file $path"
+    }
+    set handle [open $path]
+    set labels [split [string trim [read $handle]] \n]
+    close $handle
+    set missing {}
+    set ports [netlist_ports [dict get $options netlist] [dict get $options top]]
+    foreach port $ports {
+        if {[lsearch -exact -nocase $labels $port] < 0} {
+            lappend missing $port
+        }
+    }
+    if {[llength $missing] > 0} {
+        error "rule_check: the GDS has no label for the ports [join $missing {, }] of [dict get $options top] in [dict get $options netlist]"
+    }
+    progress "the GDS labels all [llength $ports] ports of [dict get $options top] in [dict get $options netlist]"
+}
+
 # Run the check and print the figures
 proc rule_check::main {arguments} {
     set options [options $arguments]
     set gds [dict get $options gds]
     require_gds $gds
     progress "checking cell [dict get $options top] of $gds"
+    file delete [labels_path $options]
     run_klayout $options
+    if {[dict get $options netlist] ne ""} {
+        check_ports $options
+    } else {
+        progress "no netlist given, so the port labels are not compared"
+    }
 
     # Read the report
     progress "reading [dict get $options report]"

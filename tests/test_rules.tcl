@@ -248,3 +248,29 @@ case "a report item without a rule fails" {rules_test::spoiled_report lu_tie_21 
     {error: *cannot parse the items*}
 case "a sound report gives its counts" {rules_test::spoiled_report lu_tie_21 {^} {}} \
     {LU.b 1 M1.e 0 M1.f 0 M2.e 0 M2.f 0 M3.e 0 M3.f 0 M4.e 0 M4.f 0 M5.e 0 M5.f 0 TM2.bR 0}
+
+# Port check
+case "the ports of olidec_core are read across a continuation line" {
+    rule_check::netlist_ports [file join $here cases rules ports.spice] olidec_core
+} {AVDD AVSS TAIL RET}
+case "a netlist without the cell fails" {
+    rule_check::netlist_ports [file join $here cases rules ports.spice] nocell
+} {error: *holds no subcircuit nocell}
+case "a missing netlist fails" {
+    rule_check::netlist_ports [file join $here cases rules none.spice] olidec_core
+} {error: *cannot read the netlist*}
+case "labels of every port pass, in any case and order" {
+    set folder [file join $here .. build tests rules ports]
+    file mkdir $folder
+    set options [dict create report [file join $folder pass.lyrdb] top olidec_core netlist [file join $here cases rules ports.spice]]
+    rules_test::write [file join $folder pass.labels] "ret\nTAIL\nAVSS\nAVDD\nIREF\n"
+    rule_check::check_ports $options
+    string trim ok
+} ok
+case "a port without a label fails and is named" {
+    set folder [file join $here .. build tests rules ports]
+    file mkdir $folder
+    set options [dict create report [file join $folder fail.lyrdb] top olidec_core netlist [file join $here cases rules ports.spice]]
+    rules_test::write [file join $folder fail.labels] "AVDD\nAVSS\nTAIL\n"
+    rule_check::check_ports $options
+} {error: *no label for the ports RET of olidec_core*}
