@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_BLOCKS := spice/step_dac.spice spice/ratio_trim.spice spice/gilbert_quad.spice spice/commutator.spice
 
-.PHONY: all install rtl layout netlist extracted unit chain test clean
+.PHONY: all install rtl model layout netlist extracted unit chain test flow datasheet clean
 
 all: chain
 
@@ -18,6 +18,21 @@ rtl: build/rtl/olidec_reg.vvp
 build/rtl/olidec_reg.vvp: rtl/olidec_reg.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
+
+# The real-number model with the register and its driver
+model: build/model/model.vvp
+
+build/model/model.vvp: rtl/olidec_reg.sv model/olidec_model.sv model/model_tb.sv
+	mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
+
+# Draw the datasheet's plots from the last whole sign-off run
+datasheet: install
+	build/venv/bin/python scripts/datasheet_plots.py build/signoff/olidec
+
+# The register's stock OpenROAD flow, by hand
+flow:
+	sh flow/run.sh build/flow
 
 # The core's schematic joins its block files under one subcircuit file
 netlist: build/spice/olidec_core.spice

@@ -62,5 +62,16 @@ if vbc_q4_max > vbc_max_v
   let vbc_max_v = vbc_q4_max
 end
 print drain_excursion_v vbc_max_v
+
+* Write the output over both reversals for the datasheet, on a 10 ns grid
+set transient = $curplot
+setplot new
+compose time_grid start=19.9u stop=40u step=10n
+setscale time_grid
+let vod = interpolate({$transient}.vod)
+set wr_singlescale
+set wr_vecnames
+wrdata settle_waveform.txt vod
+echo settle: wrote settle_waveform.txt
 .endc
 .end

@@ -30,6 +30,20 @@ lassign [measure::worst_endpoint $endpoints 0.01] worst_1pct
 set zero [measure::code_zero $endpoints]
 puts [format "trim: worst endpoint 0x%02X at %.3f of its limit" $worst_word $worst]
 
+# Write both sets of readings for the datasheet's curves
+# Only the six trim words are read untrimmed, at 27 C and 3.3 V. The endpoints are read
+# trimmed at the corner.
+set table [file join [bench::setting SIGNOFF_DIR] trim_readings.csv]
+set handle [open $table w]
+puts $handle "state,word,ideal_v,volts"
+foreach {state taken} [list untrimmed $readings trimmed $endpoints] {
+    dict for {word volts} $taken {
+        puts $handle [format "%s,%d,%.9g,%.9g" $state $word [alaw::volts $word] $volts]
+    }
+}
+close $handle
+puts "trim: wrote $table"
+
 bench::figure ratio_code $ratio_code
 bench::figure ratio_error_pct [expr {$ratio_error * 100}]
 bench::figure gain_code $gain_code

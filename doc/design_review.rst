@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, and again after the first chain. R1 to R7 and S1 are concrete
 cases worked by hand from the plan, and their figures are hand estimates. R8 to R15 come from a review of the first
 chain, which ran its sign-off on a clean clone, fitted its mismatch samples and looked at its waveforms. R16 to R20
-come from a review of the three-trim plan, and the rows after them from a review of the changed plan as built. Each
-is covered by a bench or test of the project, whose figures stand in the README's results table.
+come from a review of the three-trim plan, and R21 to R25 from a review of the changed plan as built. R26 and R27
+are faults that the first sign-off with the extracted core found. Each is covered by a bench or test of the project,
+whose figures stand in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -191,3 +192,19 @@ is covered by a bench or test of the project, whose figures stand in the README'
        are now 6 um long at the same W/L, and the same 20 samples all keep every endpoint within 1% plus 1 mV,
        with a worst of 0.70 of the endpoint limit.
      - Stretch row ``endpoint_error_1pct`` and row ``endpoint_error_mismatch`` over 20 samples of ``trim``.
+   * - R26
+     - With the extracted core inside the chain, the DNL sweep read 0.54 to 0.65 steps at the three corners, worst
+       from chord 1 step 15 to step 14 in the negative sign. A word at the lowest chords settles more slowly than on
+       the schematic, 0.165 mV from its final level 1 us after a change from chord 2 to chord 1 at slow_cold against
+       0.007 mV on the schematic.
+     - Missed dnl.
+     - A word that changes the chord or the sign holds 3 us in the DNL sweep. The node that carries the slow part is
+       not found yet (doc/notes/layout.md). The macro's sample period is 125 us.
+     - Row ``dnl`` at every corner on the extracted core.
+   * - R27
+     - With the extracted core, the supply rejection at 1 MHz fell from 52.5 to about 34 dB in both signs. The
+       extraction puts 2.6 pF on AVDD, some of it coupled to the core's nodes, and the path is not traced yet.
+     - Erodes the 30 dB margin.
+     - None yet. The rows hold with 4 dB to spare.
+     - Rows ``psrr_1m_pos`` and ``psrr_1m_neg`` on the extracted core.
+

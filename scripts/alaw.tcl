@@ -98,3 +98,22 @@ proc alaw::ratio_words {} {
     }
     return $words
 }
+
+# Give the word whose ideal level lies nearest a voltage, as an ideal A-law encoder would
+# The decoded levels are the middles of the encoder's intervals, so the nearest level is the
+# interval that holds the voltage. Levels beyond full scale take the end word of their sign.
+proc alaw::nearest_word {volts} {
+    if {![string is double -strict $volts]} {
+        error "alaw: '$volts' is not a voltage"
+    }
+    set best {}
+    set distance {}
+    for {set word 0} {$word < 256} {incr word} {
+        set gap [expr {abs([volts $word] - $volts)}]
+        if {$distance eq "" || $gap < $distance} {
+            set best $word
+            set distance $gap
+        }
+    }
+    return $best
+}

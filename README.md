@@ -79,8 +79,9 @@ You need the tools of this machine's image: ngspice 45 with its XSPICE code mode
 |---|---|
 | `make` | draws and extracts the core, then simulates the chain's short sequence of 16 words through the register at the typical corner, in a few minutes, and prints each word's level against its companded ideal |
 | `make layout` | draws the core with Magic into build/layout/olidec_core.gds |
+| `make model` | compiles the register and the real-number model with their driver in Icarus |
 | `make extracted` | extracts the drawn core and merges its parallel units into build/extracted/olidec_core_merged.spice, the netlist that every bench simulates |
-| `make unit` | runs the Tcl unit tests of the A-law levels, the measurements, the three trim solvers, the bench helpers, the register, a stopped bench, the extraction's merge and the own layout rule check; a failing case listed in tests/known_misses.txt prints and does not fail |
+| `make unit` | runs the Tcl unit tests of the A-law levels, the measurements, the three trim solvers, the bench helpers, the register, a stopped bench, the extraction's merge, the own layout rule check, the model, its parameter fits, the SNDR measure and the logic and flow readers; a failing case listed in tests/known_misses.txt prints and does not fail |
 | `make test` | runs the unit tests, then `signoff run -j N` on every configuration in signoff/, with N the machine's core count: olidec.toml for the macro's rows and olidec_core.toml for the drawn core's DRC, LVS and own rows |
 
 `.ci/run` installs what the project uses and calls `make test`.
@@ -92,8 +93,11 @@ You need the tools of this machine's image: ngspice 45 with its XSPICE code mode
 | spice/ | one subcircuit a file, and the levels olidec_core and olidec_dac |
 | layout/ | the Magic script of the core and its blocks, the EXTBlock marker and the own rule check of LU.b and the wide-line spaces |
 | rtl/ | the input register |
+| model/ | the real-number model of the macro and its driver |
+| tb/ | the register's unit bench, the self-checking logic bench and the reset test |
+| flow/ | the stock OpenROAD flow's configuration, constraints and driver for the register |
 | bench/ | ngspice decks and Tcl benches, and bench/blocks/ for the block benches |
-| scripts/ | A-law levels, endpoint and DNL measurement, trim procedure, the extraction's merge of parallel units, the layout picture |
+| scripts/ | A-law levels, endpoint and DNL measurement, trim procedure, the model's runs and parameter fits, the SNDR measure, the extraction's merge of parallel units, the layout picture |
 | signoff/ | configuration, the copied limits file, the open items |
 | tests/ | unit tests, cases/ with their own inputs, and faults/ with the planted faults |
-| doc/ | design review table, the core's layout picture, and design notes in doc/notes/ (each block's failures, the drawn core, the crossings, the sign-off run time) |
+| doc/ | the datasheet, the design review table, the plots, and design notes in doc/notes/ (each block's failures, the drawn core, the model, the logic and its flow, the crossings, the sign-off run time) |

@@ -1,0 +1,145 @@
+# Olidec datasheet
+
+Olidec is an A-law decoding DAC hard macro for the receive path of a voice-band PCM codec on IHP SG13G2. You give it an 8-bit A-law word as transmitted, and it gives a fully differential voltage of 1.0 V peak full scale on OUTP and OUTN. It runs from a 3.0 to 3.6 V analog supply that it can share with your DSP, and you trim its gain, offset and the multiplier's area ratio once at test through three static trim buses.
+
+The decoder multiplies two currents. A 6-bit step DAC sets the position inside a chord as a modulation index x = n/64, a chord source sets the chord's weight as a binary-weighted tail current k u, and a Gilbert gain cell of npn13G2 devices forms their product k u x. The companding law therefore lives in current ratios. A ratio trim between the step DAC and the quad's diodes cancels the quad's area mismatch, a commutator applies the sign, and a two-stage fully differential I/V converter with R_f = 15.625 kOhm makes the voltage.
+
+## Block diagram
+
+```
+ PCM[7:0] ─► olidec_reg ─► level shifters ─┬─► step DAC ─► ratio trim ──(64±n) h──► Gilbert quad ─► commutator ─► I/V converter ─► OUTP/OUTN
+ CLK LOAD     (even-bit                    │                          ▲   │ return     ▲ sign        ▲ offset trim
+ RST_N         inversion,                  └─► chord source ── k u ───┘   └────────────┘             │ R_f = 15.625 kOhm
+               decode)                         ▲ gain trim                                           VOCM
+ IREF ───────────────────────────────────────► chord source ─► bias ─► step DAC, quad cascodes, I/V converter
+```
+
+The step DAC, the ratio trim, the quad with its cascodes and return, and the commutator form the drawn core below. The register, the level shifters, the chord source, the bias and the I/V converter stand beside it.
+
+![Core layout](olidec_core_layout.png)
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply |
+| DVDD | supply | 1.2 V ±10% | logic supply of the register and the level-shifter inputs |
+| CLK | input | DVDD logic | register clock |
+| RST_N | input | DVDD logic | asynchronous reset, to word 0xD5, the smallest positive level |
+| LOAD | input | DVDD logic | load strobe |
+| PCM[7:0] | input | DVDD logic | A-law word as transmitted, taken on the rising CLK edge while LOAD is high |
+| GT[4:0] | input | DVDD logic, static | gain trim, two's complement, gain 1 + 0.008 GT |
+| OT[4:0] | input | DVDD logic, static | offset trim, two's complement, OT mV |
+| RT[5:0] | input | DVDD logic, static | ratio trim, two's complement, RT/192 of D1's current (RT >= 0) or -RT/192 of D2's (RT < 0) into the quad's emitter node |
+| IREF | input | 10 uA into the pin | reference current |
+| VOCM | input | 1.65 V | output common-mode reference |
+| OUTP, OUTN | output | VOCM ± 0.5 V | differential output |
+
+## Operating conditions
+
+The sign-off judges the macro at the three corners of the specification, whose extremes bound the conditions below.
+
+| Condition | slow_cold | tt | fast_hot |
+|---|---|---|---|
+| AVDD | 3.0 V | 3.3 V | 3.6 V |
+| DVDD | 1.08 V | 1.2 V | 1.32 V |
+| Temperature | -20 C | 27 C | 85 C |
+| MOS devices | ss | tt | ff |
+| Resistors, capacitors and HBTs | wcs | typical | bcs |
+
+Give IREF from a bandgap voltage across an rppd, copied to the pin from a source of at least 1 GOhm to AVDD. A lower source impedance lets AVDD ripple move the reference and so the gain. The benches load each output pin with 2 pF, the load that the macro is designed for, and they clock the register at 2.048 MHz, the flow's constraint for the register.
+
+## Output levels
+
+The register undoes the even-bit inversion of the line (an exclusive or with 0x55) and splits the word into a sign bit, a 3-bit chord c and a 4-bit step s. The differential output OUTP - OUTN is the word's level in units of 1/4096 V.
+
+| Chord | Level in units |
+|---|---|
+| 0 | 2s + 1 |
+| 1 to 7 | (2s + 33) 2^(c-1) |
+
+The level is positive when the decoded sign bit is 1. The smallest levels are ±1 unit (words 0xD5 and 0x55), and full scale is ±4032 units (words 0xAA and 0x2A). A new word settles within the settle rows' time after the CLK edge that takes it.
+
+## Trim
+
+Run the trim at 27 C and 3.3 V with all three trim codes at zero. Read the differential output at six words, chord 0 step 0, chord 7 step 0 and chord 7 step 15 in both signs.
+
+| Word | Chord | Step | Sign | Ideal level |
+|---|---|---|---|---|
+| 0xD5 | 0 | 0 | + | 0.244 mV |
+| 0x55 | 0 | 0 | - | -0.244 mV |
+| 0xA5 | 7 | 0 | + | 515.6 mV |
+| 0x25 | 7 | 0 | - | -515.6 mV |
+| 0xAA | 7 | 15 | + | 984.4 mV |
+| 0x2A | 7 | 15 | - | -984.4 mV |
+
+Then call the procedures of scripts/trim.tcl in this order, with the readings as word and volts pairs.
+
+| Step | Procedure | What it does |
+|---|---|---|
+| 1 | `trim::ratio_solve` | solves the quad's ratio error from the quotient of chord 7's first and last steps, each taken as the difference of the two signs so that gain and offset cancel, and returns RT with the error |
+| 2 | `trim::ratio_correct` | moves the four readings of chord 0 step 0 and chord 7 step 15 by the computed effect of that RT |
+| 3 | `trim::solve` | fits the corrected readings to a gain and an offset by least squares and returns GT and OT |
+
+Each procedure stops with an error instead of returning a code when a reading is missing, read twice or not a number, when a difference of the two signs or the gain is not positive (output leads or polarities swapped), when a code falls outside its range (-32 to +31 for RT, -16 to +15 for GT and OT), or when a reading lies more than 2 mV off the gain and offset fit. Set the three codes and keep them over supply and temperature.
+
+## Results
+
+The table gives the figures of the sign-off run of signoff/olidec.toml whose tables stand in build/signoff/olidec/spec/values.csv. Its report.json gives the verdict OPEN, and no layout was extracted in it, so every row there comes from the schematic. Where a row judges three corners, you see the typical figure and the worst one with its corner. Where a row judges 20 mismatch samples at tt, the typical column gives their mean and the worst column the worst sample. The error limit of an endpoint is 1.5% of its ideal level plus 1 mV.
+
+| Row | Limit | Typical | Worst | Where | View |
+|---|---|---|---|---|---|
+| function_tt, words off in the long sequence | at most 0 | 0 | 0 | tt alone | schematic |
+| function, words off in the short sequence | at most 0 | 0 | 0 | every corner | schematic |
+| hbt_vce, largest VCE of an npn13G2 | at most 1.2 V | 0.897 V | 0.915 V | fast_hot | schematic |
+| endpoint_error, worst endpoint after trim | at most 1.0 of the limit | 0.230 | 0.397 | fast_hot | schematic |
+| dnl, before trim | at most 0.5 step | 0.095 | 0.115 | slow_cold | schematic |
+| offset, at code zero after trim | at most 1 mV | 0.302 mV | 0.618 mV | sample 10 | schematic |
+| endpoint_error_1pct, stretch, samples within 1% plus 1 mV | yield at least 0.95 | | 0.90 | 20 samples | schematic |
+| endpoint_error_mismatch, worst endpoint after trim | at most 1.0 of the limit | 0.489 | 0.806 | sample 14 | schematic |
+| psrr_3k4_pos | at least 46 dB | 57.0 dB | 47.9 dB | fast_hot | schematic |
+| psrr_3k4_neg | at least 46 dB | 57.0 dB | 47.9 dB | fast_hot | schematic |
+| psrr_1m_pos | at least 30 dB | 55.9 dB | 53.4 dB | fast_hot | schematic |
+| psrr_1m_neg | at least 30 dB | 61.7 dB | 55.1 dB | slow_cold | schematic |
+| settle_fall | at most 5 us | 0.933 us | 1.12 us | slow_cold | schematic |
+| settle_rise | at most 5 us | 0.932 us | 1.12 us | slow_cold | schematic |
+| power, AVDD at mid-scale | at most 4 mW | 2.82 mW | | tt alone | schematic |
+| stability_dm, phase margin | at least 60 deg | 89.1 deg | 83.9 deg | fast_hot | schematic |
+| stability_cm, phase margin | at least 45 deg | 76.1 deg | 71.2 deg | fast_hot | schematic |
+| startup, error 20 us after the supply ramp | at most 5 mV | 0.0 mV | 0.0 mV | every corner | schematic |
+| tail_headroom | at least 0.45 V | 0.495 V | 0.495 V | slow_cold | schematic |
+| tail_peak | at most 0.9 V | 0.705 V | 0.727 V | fast_hot | schematic |
+| hbt_vbe_min | at least 0 V | 0.388 V | 0.266 V | fast_hot | schematic |
+| transimpedance, loop error at 63 uA | at most 0.1% | 0.0010% | 0.0014% | fast_hot | schematic |
+| noise_density, at 1 kHz, estimate | none | 133 nV/√Hz | | tt alone | schematic chain with the extracted core |
+| noise_rms, 300 Hz to 3.4 kHz, estimate | none | 6.58 uV | | tt alone | schematic chain with the extracted core |
+
+The rows model_agreement, model_sndr, logic_bench, logic_reset, flow_route and the four flow slacks have no figure in that run. The specification judges endpoint_error, the four psrr rows, settle_fall and settle_rise on the extracted core, and that run gave them on the schematic core.
+
+## Output noise
+
+The two noise rows are estimates, with no limit. They come from `signoff sim` of the bench noise (bench/noise.tcl) at tt, in build/signoff/datasheet.sim.noise, on the schematic chain with the extracted core. The bench powers the chain up at word 0xD5 and at word 0x55, takes the end of each transient as the nodeset of an operating point, and runs ngspice's noise analysis from OUTP to OUTN. The rows give the root mean square of the two words, which agree to four digits. The I/V converter's input pair gives 56% of the noise power at 1 kHz, and the poly resistors 2.9%, of which R_f is nearly all. The fixture's bandgap voltage and VOCM sources are noiseless, so add your own sources' noise to these figures. At 6.58 uV in the voice band the noise lies about 100 dB below a full-scale sine.
+
+## Plots
+
+Each plot below comes from a `signoff sim` run at tt of one bench on the schematic chain with the extracted core, named under the plot. scripts/datasheet_plots.py draws them, and `make datasheet` draws them again from a whole sign-off run in build/signoff/olidec, where the corner plots then show all three corners. The extracted core gives some figures that differ from the schematic run of the table. Its DNL at tt is 0.344 step and its supply rejection at 1 MHz about 34 dB.
+
+![Transfer curve and endpoint error after trim](olidec_transfer.png)
+
+The 32 chord endpoints after trim, from build/signoff/datasheet.sim.trim. The trim is solved at 27 C and 3.3 V, and the endpoints are read at the corner.
+
+![DNL against level](olidec_dnl.png)
+
+The DNL of each of the 255 steps before trim, at the corner with the largest DNL, from build/signoff/datasheet.sim.dnl. Each step is held against the companded ideal, in steps of the finer neighbouring chord.
+
+![Supply rejection against frequency](olidec_psrr.png)
+
+The rejection of AVDD ripple at the differential output, at chord 6 step 15 in both signs, from build/signoff/datasheet.sim.psrr.
+
+![Settling waveform](olidec_settle.png)
+
+The differential output around the two full-scale sign reversals, from build/signoff/datasheet.sim.settle. The lower panel shows the distance to the final level after each load edge.
+
+![Mismatch spread before and after trim](olidec_mismatch.png)
+
+The endpoint error in 20 mismatch samples at tt, from build/signoff/datasheet.sim.trim. The trim reads only its six words before trim, so the plot gives those six words before and after trim, and each sample's worst of the 32 trimmed endpoints.
