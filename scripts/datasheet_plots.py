@@ -63,11 +63,14 @@ def view(folder):
     return "schematic"
 
 
+RUN_NAME = None
+
+
 def caption(views, run):
     views = sorted(set(views))
     if len(views) != 1:
         fail(f"the runs of {show(run)} simulated different views: {', '.join(views)}")
-    return f"{views[0].capitalize()}, from {show(run)}"
+    return f"{views[0].capitalize()}, from {RUN_NAME or show(run)}"
 
 
 def limit(ideal):
@@ -302,7 +305,10 @@ def main():
     parser.add_argument("--corners", default="tt,slow_cold,fast_hot", help="the corners to draw, with commas between them")
     parser.add_argument("--samples", type=int, default=20, help="the mismatch samples of the trim bench")
     parser.add_argument("--out", default="doc", help="the folder for the PNG files")
+    parser.add_argument("--name", help="the run's name for the captions, in place of its folder")
     arguments = parser.parse_args()
+    global RUN_NAME
+    RUN_NAME = arguments.name
     corners = [corner for corner in arguments.corners.split(",") if corner]
     if "tt" not in corners:
         fail("the corners must include tt")

@@ -2,7 +2,7 @@
 
 Olidec is an A-law decoding DAC hard macro for the receive path of a voice-band PCM codec on IHP SG13G2. It takes an 8-bit A-law word and gives a fully differential output of 1.0 V peak full scale, from a 3.0 to 3.6 V analog supply that it shares with the codec's DSP. Gain, offset and the multiplier's area ratio are trimmed once at test through two 5-bit pins and one 6-bit pin.
 
-The decoder multiplies two currents. A step DAC sets the position inside a chord as a modulation index x = n/64, a chord source sets the chord's weight as a binary-weighted tail current k u, and a Gilbert gain cell of npn13G2 devices forms their product k u x. One 6-bit step DAC therefore serves every chord, and the companding law lives in current ratios rather than in a large resistor array. A ratio trim between the step DAC and the quad's diodes cancels the quad's area mismatch. A commutator applies the sign and a two-stage fully differential I/V converter makes the voltage.
+The decoder multiplies two currents. A step DAC sets the position inside a chord as a modulation index x = n/64, a chord source sets the chord's weight as a binary-weighted tail current k u, and a Gilbert gain cell of npn13G2 devices forms their product k u x. One 6-bit step DAC therefore serves every chord, and the companding law lives in current ratios rather than in a large resistor array. A ratio trim between the step DAC and the quad's diodes cancels the quad's area mismatch. A commutator applies the sign and a two-stage fully differential I/V converter makes the voltage. A real-number SystemVerilog model (model/olidec_model.sv, doc/notes/model.md) serves the codec's simulations, and doc/datasheet.md is the macro's datasheet.
 
 ```
  PCM[7:0] ─► olidec_reg ─► level shifters ─┬─► step DAC ─► ratio trim ──(64±n) h──► Gilbert quad ─► commutator ─► I/V converter ─► OUTP/OUTN
@@ -14,34 +14,38 @@ The decoder multiplies two currents. A step DAC sets the position inside a chord
 
 ## Results
 
-Every figure below comes from the schematic, with kit devices and no layout extracted, in the sign-off run of `make test` (`signoff run -j 8 signoff/olidec.toml`) on a clean clone of this version, which took 14 minutes and 75 CPU-minutes on 8 cores and ended SIGNOFF OPEN. Where a row judges three corners, you see the typical figure and the worst one. The trim bench also runs 20 mismatch samples at tt, with fixed seeds. Rows that are not met, and rows whose benches are not built yet, stand in `signoff/pending`. The rows that the specification judges on the extracted core (endpoint_error, the four psrr rows, settle_fall and settle_rise) run on the schematic core until the core is drawn.
+Every figure below comes from the clean-clone run of `.ci/run` (`make test`) of version 91d4358, which took 26 minutes and 124 CPU-minutes on 8 cores and ended SIGNOFF PASS for both configurations. Every transistor row simulates the schematic chain with the extracted core inside it. The column "schematic core" gives the worst figure of the clean-clone run of version e65b2d5, the last before the core was drawn, where the same benches simulated the core's schematic. Where a row judges three corners, you see the typical figure and the worst one. The trim bench also runs 20 mismatch samples at tt, with fixed seeds. doc/datasheet.md gives the full table with the corner or sample of each worst figure, and the datasheet's curves.
 
-| Row | Limit | At tt | Worst corner or sample |
-|---|---|---|---|
-| function_tt | 0 words off | 0 | |
-| function | 0 words off | 0 | 0 at each corner |
-| hbt_vce | at most 1.2 V | 0.897 V | 0.915 V at fast_hot |
-| endpoint_error | at most 1.0 of the limit | 0.218 | 0.402 at fast_hot |
-| dnl | at most 0.5 step | 0.095 | 0.113 at slow_cold |
-| offset | at most 1 mV | | 0.63 mV in mismatch sample 10 |
-| endpoint_error_1pct (stretch) | yield at least 0.95 | | 1.0 over 20 samples |
-| psrr_3k4_pos, psrr_3k4_neg | at least 46 dB | 58.2 dB | 47.8 dB at fast_hot |
-| psrr_1m_pos, psrr_1m_neg | at least 30 dB | 55.0 dB | 52.5 dB at fast_hot |
-| settle_fall, settle_rise | at most 5 us | 0.93 us | 1.12 us at slow_cold |
-| power | at most 4 mW | 2.82 mW | |
-| stability_dm | at least 60 deg | 89.1 deg | 83.9 deg at fast_hot |
-| stability_cm | at least 45 deg | 76.1 deg | 71.2 deg at fast_hot |
-| startup (own) | at most 5 mV | 0.0 mV | 0.0 mV at each corner |
-| tail_headroom (own) | at least 0.45 V | 0.495 V | 0.495 V at slow_cold |
-| tail_peak (own) | at most 0.9 V | 0.705 V | 0.727 V at fast_hot |
-| hbt_vbe_min (own) | at least 0 V | 0.388 V | 0.265 V at fast_hot |
-| transimpedance (own) | at most 0.1% | 0.0010% | 0.0014% at fast_hot |
-| endpoint_error_mismatch (own) | at most 1.0 of the limit in 20 samples | | 0.696 in sample 10 |
-| model_agreement, model_sndr | | not built yet | |
-| logic_bench, logic_reset | | not built yet | |
-| flow_route and the four flow slacks | | not built yet | |
+| Row | Limit | Schematic core, worst | Extracted core, tt | Extracted core, worst |
+|---|---|---|---|---|
+| function_tt, function | 0 words off | 0 | 0 | 0 |
+| hbt_vce | at most 1.2 V | 0.915 V | 0.883 V | 0.905 V |
+| endpoint_error | at most 1.0 of the limit | 0.402 | 0.218 | 0.402 |
+| dnl | at most 0.5 step | 0.113 | 0.344 | 0.344 |
+| offset | at most 1 mV | 0.63 mV | | 0.52 mV |
+| endpoint_error_1pct (stretch) | yield at least 0.95 | 1.0 | | 1.0 |
+| psrr_3k4_pos, psrr_3k4_neg | at least 46 dB | 47.8 dB | 58.3 dB | 47.9 dB |
+| psrr_1m_pos, psrr_1m_neg | at least 30 dB | 52.5 dB | 34.1 dB | 34.1 dB |
+| settle_fall, settle_rise | at most 5 us | 1.12 us | 0.93 us | 1.12 us |
+| power | at most 4 mW | 2.82 mW | 2.82 mW | |
+| stability_dm | at least 60 deg | 83.9 deg | 86.2 deg | 81.0 deg |
+| stability_cm | at least 45 deg | 71.2 deg | 75.2 deg | 70.2 deg |
+| model_agreement | at most 0.5% FS | | 0.123% FS | 0.135% FS |
+| model_sndr (stretch, model) | at most 0.5 dB | | 0.004 dB | |
+| logic_bench, logic_reset | 0 | | 0, 0 | |
+| flow_route | 0 violations | | 0 | |
+| flow setup slack, slow and fast | at least 0 ns | | | 363.6 ns |
+| flow hold slack, slow and fast | at least 0 ns | | | 0.260 ns |
+| startup (own) | at most 5 mV | 0.0 mV | 0.0 mV | 0.0 mV |
+| tail_headroom (own) | at least 0.45 V | 0.495 V | 0.495 V | 0.495 V |
+| tail_peak (own) | at most 0.9 V | 0.727 V | 0.700 V | 0.718 V |
+| hbt_vbe_min (own) | at least 0 V | 0.265 V | 0.408 V | 0.287 V |
+| transimpedance (own) | at most 0.1% | 0.0014% | 0.0010% | 0.0014% |
+| endpoint_error_mismatch (own) | at most 1.0 of the limit in 20 samples | 0.696 | | 0.600 |
+| core_transfer (own, core alone) | at most 0.5% | | 0.170% | 0.197% |
+| latch_up_ties, wide_line_space (own, core GDS) | 0 | | 0, 0 | |
 
-The stability rows take the least margin of four states inside the whole chain (chord 0 step 0 and chord 7 step 15, both signs). The startup figure is the difference of two averages of the output, 20 us after AVDD reaches 90% and at 60 us, and it prints as zero because the two agree to ngspice's last digit.
+The drawn core (doc/notes/layout.md) passes the kit's DRC with no error and matches its schematic in LVS. The stability rows take the least margin of four states inside the whole chain (chord 0 step 0 and chord 7 step 15, both signs). The startup figure is the difference of two averages of the output, 20 us after AVDD reaches 90% and at 60 us, and it prints as zero because the two agree to ngspice's last digit. The extracted core raised the DNL figure and lowered the supply rejection at 1 MHz, as rows R26 and R27 of doc/design_review.rst record.
 
 ## Ports
 

@@ -85,61 +85,71 @@ Each procedure stops with an error instead of returning a code when a reading is
 
 ## Results
 
-The table gives the figures of the sign-off run of signoff/olidec.toml whose tables stand in build/signoff/olidec/spec/values.csv. Its report.json gives the verdict OPEN, and no layout was extracted in it, so every row there comes from the schematic. Where a row judges three corners, you see the typical figure and the worst one with its corner. Where a row judges 20 mismatch samples at tt, the typical column gives their mean and the worst column the worst sample. The error limit of an endpoint is 1.5% of its ideal level plus 1 mV.
+The table gives the figures of the clean-clone sign-off run of version 91d4358 (`.ci/run`, which calls `make test`), which ended SIGNOFF PASS for signoff/olidec.toml and signoff/olidec_core.toml. Every transistor row simulates the schematic chain with the drawn core extracted (capacitance only) inside it. Where a row judges three corners, you see the typical figure and the worst one with its corner. Where a row judges 20 mismatch samples at tt, the typical column gives their mean and the worst column the worst sample. The error limit of an endpoint is 1.5% of its ideal level plus 1 mV.
 
 | Row | Limit | Typical | Worst | Where | View |
 |---|---|---|---|---|---|
-| function_tt, words off in the long sequence | at most 0 | 0 | 0 | tt alone | schematic |
-| function, words off in the short sequence | at most 0 | 0 | 0 | every corner | schematic |
-| hbt_vce, largest VCE of an npn13G2 | at most 1.2 V | 0.897 V | 0.915 V | fast_hot | schematic |
-| endpoint_error, worst endpoint after trim | at most 1.0 of the limit | 0.230 | 0.397 | fast_hot | schematic |
-| dnl, before trim | at most 0.5 step | 0.095 | 0.115 | slow_cold | schematic |
-| offset, at code zero after trim | at most 1 mV | 0.302 mV | 0.618 mV | sample 10 | schematic |
-| endpoint_error_1pct, stretch, samples within 1% plus 1 mV | yield at least 0.95 | | 0.90 | 20 samples | schematic |
-| endpoint_error_mismatch, worst endpoint after trim | at most 1.0 of the limit | 0.489 | 0.806 | sample 14 | schematic |
-| psrr_3k4_pos | at least 46 dB | 57.0 dB | 47.9 dB | fast_hot | schematic |
-| psrr_3k4_neg | at least 46 dB | 57.0 dB | 47.9 dB | fast_hot | schematic |
-| psrr_1m_pos | at least 30 dB | 55.9 dB | 53.4 dB | fast_hot | schematic |
-| psrr_1m_neg | at least 30 dB | 61.7 dB | 55.1 dB | slow_cold | schematic |
-| settle_fall | at most 5 us | 0.933 us | 1.12 us | slow_cold | schematic |
-| settle_rise | at most 5 us | 0.932 us | 1.12 us | slow_cold | schematic |
-| power, AVDD at mid-scale | at most 4 mW | 2.82 mW | | tt alone | schematic |
-| stability_dm, phase margin | at least 60 deg | 89.1 deg | 83.9 deg | fast_hot | schematic |
-| stability_cm, phase margin | at least 45 deg | 76.1 deg | 71.2 deg | fast_hot | schematic |
-| startup, error 20 us after the supply ramp | at most 5 mV | 0.0 mV | 0.0 mV | every corner | schematic |
-| tail_headroom | at least 0.45 V | 0.495 V | 0.495 V | slow_cold | schematic |
-| tail_peak | at most 0.9 V | 0.705 V | 0.727 V | fast_hot | schematic |
-| hbt_vbe_min | at least 0 V | 0.388 V | 0.266 V | fast_hot | schematic |
-| transimpedance, loop error at 63 uA | at most 0.1% | 0.0010% | 0.0014% | fast_hot | schematic |
-| noise_density, at 1 kHz, estimate | none | 133 nV/√Hz | | tt alone | schematic chain with the extracted core |
-| noise_rms, 300 Hz to 3.4 kHz, estimate | none | 6.58 uV | | tt alone | schematic chain with the extracted core |
+| function_tt, words off in the long sequence | at most 0 | 0 | 0 | tt alone | chain with the extracted core |
+| function, words off in the short sequence | at most 0 | 0 | 0 | every corner | chain with the extracted core |
+| hbt_vce, largest VCE of an npn13G2 | at most 1.2 V | 0.883 V | 0.905 V | fast_hot | chain with the extracted core |
+| endpoint_error, worst endpoint after trim | at most 1.0 of the limit | 0.218 | 0.402 | fast_hot | chain with the extracted core |
+| dnl, before trim | at most 0.5 step | 0.344 | 0.344 | tt | chain with the extracted core |
+| offset, at code zero after trim | at most 1 mV | 0.19 mV | 0.52 mV | sample 16 | chain with the extracted core |
+| endpoint_error_1pct, stretch, samples within 1% plus 1 mV | yield at least 0.95 | | 1.0 | 20 samples | chain with the extracted core |
+| endpoint_error_mismatch, worst endpoint after trim | at most 1.0 of the limit | 0.374 | 0.600 | sample 16 | chain with the extracted core |
+| psrr_3k4_pos | at least 46 dB | 58.3 dB | 47.9 dB | fast_hot | chain with the extracted core |
+| psrr_3k4_neg | at least 46 dB | 58.3 dB | 47.9 dB | fast_hot | chain with the extracted core |
+| psrr_1m_pos | at least 30 dB | 34.1 dB | 34.1 dB | tt | chain with the extracted core |
+| psrr_1m_neg | at least 30 dB | 34.3 dB | 34.3 dB | tt | chain with the extracted core |
+| settle_fall | at most 5 us | 0.93 us | 1.12 us | slow_cold | chain with the extracted core |
+| settle_rise | at most 5 us | 0.93 us | 1.12 us | slow_cold | chain with the extracted core |
+| power, AVDD at mid-scale | at most 4 mW | 2.82 mW | | tt alone | chain with the extracted core |
+| stability_dm, phase margin | at least 60 deg | 86.2 deg | 81.0 deg | fast_hot | chain with the extracted core |
+| stability_cm, phase margin | at least 45 deg | 75.2 deg | 70.2 deg | fast_hot | chain with the extracted core |
+| startup, error 20 us after the supply ramp | at most 5 mV | 0.0 mV | 0.0 mV | every corner | chain with the extracted core |
+| tail_headroom | at least 0.45 V | 0.495 V | 0.495 V | slow_cold | chain with the extracted core |
+| tail_peak | at most 0.9 V | 0.700 V | 0.718 V | fast_hot | chain with the extracted core |
+| hbt_vbe_min | at least 0 V | 0.408 V | 0.287 V | fast_hot | chain with the extracted core |
+| transimpedance, loop error at 63 uA | at most 0.1% | 0.0010% | 0.0014% | fast_hot | I/V converter alone |
+| model_agreement, model against transistors at 32 endpoints | at most 0.5% FS | 0.123% FS | 0.135% FS | slow_cold | model and chain with the extracted core |
+| model_sndr, stretch, gap to an ideal quantizer | at most 0.5 dB | 0.004 dB | | tt alone | model |
+| logic_bench, failed checks | at most 0 | 0 | | no corner | register and model in Icarus |
+| logic_reset, unknown outputs after reset | at most 0 | 0 | | no corner | register and model in Icarus |
+| flow_route, route and antenna violations | at most 0 | 0 | | the flow's corners | OpenROAD flow of the register |
+| flow setup slack | at least 0 ns | 364.9 ns | 363.6 ns | slow | OpenROAD flow of the register |
+| flow hold slack | at least 0 ns | 0.298 ns | 0.260 ns | fast | OpenROAD flow of the register |
+| core_transfer, the core's x against H/64 | at most 0.5% | 0.170% | 0.197% | slow_cold | extracted core alone |
+| latch_up_ties, N+ beyond 20 um of a tie | at most 0 | 0 | | the core's GDS | layout |
+| wide_line_space, spaces beside wide lines | at most 0 | 0 | | the core's GDS | layout |
+| noise_density, at 1 kHz, estimate | none | 133 nV/√Hz | | tt alone | chain with the extracted core |
+| noise_rms, 300 Hz to 3.4 kHz, estimate | none | 6.58 uV | | tt alone | chain with the extracted core |
 
-The rows model_agreement, model_sndr, logic_bench, logic_reset, flow_route and the four flow slacks have no figure in that run. The specification judges endpoint_error, the four psrr rows, settle_fall and settle_rise on the extracted core, and that run gave them on the schematic core.
+The drawn core has no error in the kit's DRC deck and matches its schematic in LVS, and it covers 121,840 um² (signoff/olidec_core.toml in the same run).
 
 ## Output noise
 
-The two noise rows are estimates, with no limit. They come from `signoff sim` of the bench noise (bench/noise.tcl) at tt, in build/signoff/datasheet.sim.noise, on the schematic chain with the extracted core. The bench powers the chain up at word 0xD5 and at word 0x55, takes the end of each transient as the nodeset of an operating point, and runs ngspice's noise analysis from OUTP to OUTN. The rows give the root mean square of the two words, which agree to four digits. The I/V converter's input pair gives 56% of the noise power at 1 kHz, and the poly resistors 2.9%, of which R_f is nearly all. The fixture's bandgap voltage and VOCM sources are noiseless, so add your own sources' noise to these figures. At 6.58 uV in the voice band the noise lies about 100 dB below a full-scale sine.
+The two noise rows are estimates, with no limit. They come from the bench noise (bench/noise.tcl) at tt in the same run, on the schematic chain with the extracted core. The bench powers the chain up at word 0xD5 and at word 0x55, takes the end of each transient as the nodeset of an operating point, and runs ngspice's noise analysis from OUTP to OUTN. The rows give the root mean square of the two words, which agree to four digits. The I/V converter's input pair gives 56% of the noise power at 1 kHz, and the poly resistors 2.9%, of which R_f is nearly all. The fixture's bandgap voltage and VOCM sources are noiseless, so add your own sources' noise to these figures. At 6.58 uV in the voice band the noise lies about 100 dB below a full-scale sine.
 
 ## Plots
 
-Each plot below comes from a `signoff sim` run at tt of one bench on the schematic chain with the extracted core, named under the plot. scripts/datasheet_plots.py draws them, and `make datasheet` draws them again from a whole sign-off run in build/signoff/olidec, where the corner plots then show all three corners. The extracted core gives some figures that differ from the schematic run of the table. Its DNL at tt is 0.344 step and its supply rejection at 1 MHz about 34 dB.
+scripts/datasheet_plots.py draws each plot below from the same run's data files, on the schematic chain with the extracted core, and `make datasheet` draws them again from a whole sign-off run in build/signoff/olidec.
 
 ![Transfer curve and endpoint error after trim](olidec_transfer.png)
 
-The 32 chord endpoints after trim, from build/signoff/datasheet.sim.trim. The trim is solved at 27 C and 3.3 V, and the endpoints are read at the corner.
+The 32 chord endpoints after trim at the three corners. The trim is solved at 27 C and 3.3 V, and the endpoints are read at the corner.
 
 ![DNL against level](olidec_dnl.png)
 
-The DNL of each of the 255 steps before trim, at the corner with the largest DNL, from build/signoff/datasheet.sim.dnl. Each step is held against the companded ideal, in steps of the finer neighbouring chord.
+The DNL of each of the 255 steps before trim, at the corner with the largest DNL. Each step is held against the companded ideal, in steps of the finer neighbouring chord.
 
 ![Supply rejection against frequency](olidec_psrr.png)
 
-The rejection of AVDD ripple at the differential output, at chord 6 step 15 in both signs, from build/signoff/datasheet.sim.psrr.
+The rejection of AVDD ripple at the differential output, at chord 6 step 15 in both signs, at the three corners.
 
 ![Settling waveform](olidec_settle.png)
 
-The differential output around the two full-scale sign reversals, from build/signoff/datasheet.sim.settle. The lower panel shows the distance to the final level after each load edge.
+The differential output around the two full-scale sign reversals at tt. The lower panel shows the distance to the final level after each load edge.
 
 ![Mismatch spread before and after trim](olidec_mismatch.png)
 
-The endpoint error in 20 mismatch samples at tt, from build/signoff/datasheet.sim.trim. The trim reads only its six words before trim, so the plot gives those six words before and after trim, and each sample's worst of the 32 trimmed endpoints.
+The endpoint error in 20 mismatch samples at tt. The trim reads only its six words before trim, so the plot gives those six words before and after trim, and each sample's worst of the 32 trimmed endpoints.

@@ -36,7 +36,7 @@ signoff/olidec_core.toml is the core's configuration of kind analog. It asks for
 | latch_up_ties | layout/rule_check.tcl, the project's own measure of LU.b | 0 N+ parts beyond 20 um of a substrate tie |
 | wide_line_space | layout/rule_check.tcl, the wide-line spaces of Metal1 to Metal5 and TopMetal2 | 0 spaces under the rule |
 
-The planted fault tests/faults/quad_base_copied.patch gives Q4's units D1 as base, and LVS must refuse the copy.
+The rule check also compares the top cell's labels with the ports of the netlist that the sign-off extracted, which ties the GDS it measures to the netlist that the other rows simulate. The planted fault tests/faults/quad_base_copied.patch gives Q4's units D1 as base, and LVS must refuse the copy. In the clean-clone run of version 91d4358 the core covered 121,840 um², DRC found no error, LVS matched, core_transfer read 0.170% at tt and 0.197% at slow_cold, both rule counts were zero, and LVS refused the faulty copy.
 
 Every bench of signoff/olidec.toml simulates the extracted core inside the schematic chain. The extraction is capacitance only. scripts/merge_units.tcl merges the extraction's parallel one-finger units back into multi-finger devices, leaves out the dummies and keeps every capacitor, and `make extracted` writes the result that signoff/olidec.toml names as the core's extracted netlist. At tt the levels bench took 51, 47 and 43 s for its three runs with the units one by one, and 11, 15 and 13 s merged, with the same figures to five digits (signoff sim of levels at tt, while writing this note).
 

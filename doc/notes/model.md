@@ -31,10 +31,10 @@ tests/cases/model/nominal.params holds the design's nominal values, with which t
 
 ## Agreement
 
-The bench `model` plays the 32 chord endpoints of both signs through the model and through the transistor chain with the extracted core, with GT = +11, OT = -5 and RT = +7, so that the three trims' equations are judged too. model_error_pct_fs is the largest difference as a share of the 1.0 V full scale. At tt it was 0.123% FS, at word 0xA5 (signoff sim of model at tt).
+The bench `model` plays the 32 chord endpoints of both signs through the model and through the transistor chain with the extracted core, with GT = +11, OT = -5 and RT = +7, so that the three trims' equations are judged too. model_error_pct_fs is the largest difference as a share of the 1.0 V full scale. It was 0.123% FS at tt, 0.135% at slow_cold and 0.118% at fast_hot (the clean-clone sign-off run of version 91d4358).
 
 A gain cell of the wrong weight moves the transistors at GT = +11 but not the model's one gain step per code. The planted fault tests/faults/gain_cell_weight.patch gives bit 3 of the gain trim weight 16, and the row then read 4.04% FS at tt (signoff sim of model at tt on a patched copy).
 
 ## SNDR
 
-The bench `sndr` encodes 64 samples of a 1 kHz sine at -6 dBFS, sampled at 8 kHz, with an ideal A-law encoder (the nearest level, alaw::nearest_word), plays them through the model with its parameters of tt, and fits a sine at 1 kHz to both the ideal levels and the model's outputs (scripts/sndr.tcl). The gap was 0.004 dB, with 42.50 dB for the ideal quantizer (signoff sim of sndr at tt).
+The bench `sndr` encodes 64 samples of a 1 kHz sine at -6 dBFS, sampled at 8 kHz, with an ideal A-law encoder (the nearest level, alaw::nearest_word), plays them through the model with its parameters of tt, and fits a sine at 1 kHz to both the ideal levels and the model's outputs (scripts/sndr.tcl). The gap was 0.004 dB, with 42.50 dB for the ideal quantizer (the same run).

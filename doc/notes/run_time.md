@@ -40,3 +40,24 @@ The clean-clone sign-off run of `.ci/run` on 8 cores took 14 minutes and 75 CPU-
 | power | 9 s | | |
 
 stab at fast_hot is the longest bench of its corner because every operating point there steps its sources (doc/notes/benches.md). The plain decks print no times of their own. Run alone at tt with `signoff sim`, settle took 68 s, startup 70 s, transimpedance 9 s and the longest block bench 40 s.
+
+## With the extracted core
+Every bench now simulates the extracted core, with its parallel units merged (doc/notes/layout.md), and the model, SNDR, noise, logic and flow benches have joined. The clean-clone run of `.ci/run` of version 91d4358 on 8 cores took 26 minutes and 124 CPU-minutes, of which signoff/olidec_core.toml (DRC, LVS, the core bench, the own rule check and the layout fault) took about 3 minutes. Each bench's own simulation time in that run is below, and every `minutes` in signoff/olidec.toml stays at least twice its longest time.
+
+| Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| chain_tt | 447 s | | |
+| chain | 116 s | 109 s | 108 s |
+| trim | 91 s, and 107 s at most in each of 20 mismatch samples | 93 s | 95 s |
+| dnl | 443 s | 412 s | 410 s |
+| psrr | 32 s | 32 s | 144 s |
+| stab | 100 s | 123 s | 554 s |
+| levels | 47 s | 53 s | 37 s |
+| power | 14 s | | |
+| model | 113 s | 112 s | 104 s |
+| sndr | 11 s | | |
+| noise | 39 s | | |
+| logic | 6 s, no corner | | |
+| flow | 119 s, no corner | | |
+
+The merged extraction costs little against the schematic. A 64-word sweep of the DNL kind at tt took 102 s on the schematic core, 111 s on the merged extraction, and 117 s with the couplings under 1 fF left out as well, so those stay in (signoff sim of one scratch bench each, on a busy machine). The DNL bench grew from 313 s to 443 s at tt with its 3 us holds after a chord change and the extraction.
