@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_BLOCKS := spice/step_dac.spice spice/ratio_trim.spice spice/gilbert_quad.spice spice/commutator.spice
 
-.PHONY: all install rtl model layout netlist extracted unit chain test flow datasheet clean
+.PHONY: all install rtl model layout netlist extracted unit chain test flow datasheet level_sweep clean
 
 all: chain
 
@@ -29,6 +29,10 @@ build/model/model.vvp: rtl/olidec_reg.sv model/olidec_model.sv model/model_tb.sv
 # Draw the datasheet's plots from the last whole sign-off run
 datasheet: install
 	build/venv/bin/python scripts/datasheet_plots.py build/signoff/olidec
+
+# Sweep the model's level from +3 to -55 dBm0 with the parameters of the last sign-off run
+level_sweep: model
+	tclsh scripts/level_sweep.tcl build/signoff/olidec/spec/model/tt/olidec_model.params doc/notes/level_sweep.md
 
 # The register's stock OpenROAD flow, by hand
 flow:

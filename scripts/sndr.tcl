@@ -44,6 +44,12 @@ proc sndr::solve3 {matrix vector} {
 # The fit takes out the sine's amplitude and phase and the DC level, so a gain error or an
 # offset leaves the figure alone. Everything else is noise and distortion.
 proc sndr::measure {samples frequency rate} {
+    lassign [fit $samples $frequency $rate] amplitude ratio
+    return $ratio
+}
+
+# Give {amplitude sndr_db} of the sine fitted to the samples
+proc sndr::fit {samples frequency rate} {
     if {[llength $samples] < 16} {
         error "sndr: at least 16 samples are needed, got [llength $samples]"
     }
@@ -91,5 +97,5 @@ proc sndr::measure {samples frequency rate} {
     if {$residual == 0.0} {
         error "sndr: the samples are a perfect sine, so the SNDR is unbounded"
     }
-    return [expr {10.0 * log10($signal / $residual)}]
+    return [list [expr {sqrt(2.0 * $signal)}] [expr {10.0 * log10($signal / $residual)}]]
 }

@@ -32,3 +32,6 @@ case "the ideal encoder gives 0xAA for 0.99 V and 0x2A for -0.99 V" {
 } {0xAA 0x2A}
 case "the ideal encoder gives chord 4 step 9 (0x9C) for 0.0996 V" {format 0x%02X [alaw::nearest_word 0.0996]} 0x9C
 case "a garbled voltage fails the encoder" {alaw::nearest_word half} {error: *not a voltage*}
+case "the fit gives the sine's amplitude, 0.5 V, whatever the error and offset" {
+    near [lindex [sndr::fit [sine_with_error 0.5 0.001 0.02] 1000 8000] 0] 4
+} 0.5000

@@ -85,6 +85,8 @@ You need the tools of this machine's image: ngspice 45 with its XSPICE code mode
 | `make layout` | draws the core with Magic into build/layout/olidec_core.gds |
 | `make model` | compiles the register and the real-number model with their driver in Icarus |
 | `make extracted` | extracts the drawn core and merges its parallel units into build/extracted/olidec_core_merged.spice, the netlist that every bench simulates |
+| `make level_sweep` | sweeps the model from +3 to -55 dBm0 with the last sign-off run's parameters and writes gain tracking and S/D against their limits to doc/notes/level_sweep.md, in about 17 minutes |
+| `make datasheet` | draws the datasheet's plots from the last whole sign-off run |
 | `make unit` | runs the Tcl unit tests of the A-law levels, the measurements, the three trim solvers, the bench helpers, the register, a stopped bench, the extraction's merge, the own layout rule check, the model, its parameter fits, the SNDR measure and the logic and flow readers; a failing case listed in tests/known_misses.txt prints and does not fail |
 | `make test` | runs the unit tests, then `signoff run -j N` on every configuration in signoff/, with N the machine's core count: olidec.toml for the macro's rows and olidec_core.toml for the drawn core's DRC, LVS and own rows |
 

@@ -38,3 +38,7 @@ A gain cell of the wrong weight moves the transistors at GT = +11 but not the mo
 ## SNDR
 
 The bench `sndr` encodes 64 samples of a 1 kHz sine at -6 dBFS, sampled at 8 kHz, with an ideal A-law encoder (the nearest level, alaw::nearest_word), plays them through the model with its parameters of tt, and fits a sine at 1 kHz to both the ideal levels and the model's outputs (scripts/sndr.tcl). The gap was 0.004 dB, with 42.50 dB for the ideal quantizer (the same run).
+
+## Level sweep
+
+`make level_sweep` plays a 1020 Hz sine from +3 to -55 dBm0 through the ideal encoder and the model, and doc/notes/level_sweep.md records its gain tracking and signal to total distortion against the limits of the sinusoidal method. With the parameters of tt every level met them, and the model stayed within 0.01 dB of the ideal quantizer's S/D.
