@@ -51,34 +51,34 @@ case "a missing timing report fails" {flow_case no_such_timing.rpt} {error: *no 
 
 # Route reports
 case "a clean route gives no violations" {
-    flow_report::route_violations [flow_case drc_clean.rpt] [flow_case route_clean.log] [flow_case antenna_clean.log]
+    flow_report::route_violations [flow_case drc_clean.rpt] [flow_case route_clean_log.txt] [flow_case antenna_clean_log.txt]
 } 0
 case "three DRC violations and two antenna nets give five" {
-    flow_report::route_violations [flow_case drc_three.rpt] [flow_case route_three.log] [flow_case antenna_listed.log]
+    flow_report::route_violations [flow_case drc_three.rpt] [flow_case route_three_log.txt] [flow_case antenna_listed_log.txt]
 } 5
 case "a DRC report that disagrees with the route log fails" {
-    flow_report::route_violations [flow_case drc_clean.rpt] [flow_case route_three.log] [flow_case antenna_listed.log]
+    flow_report::route_violations [flow_case drc_clean.rpt] [flow_case route_three_log.txt] [flow_case antenna_listed_log.txt]
 } {error: *lists 0 violations and the route log 3}
 case "a route log without a DRC count fails" {
-    flow_report::route_violations [flow_case drc_clean.rpt] [flow_case route_no_count.log] [flow_case antenna_clean.log]
+    flow_report::route_violations [flow_case drc_clean.rpt] [flow_case route_no_count_log.txt] [flow_case antenna_clean_log.txt]
 } {error: *no count of DRC violations}
 case "a garbled DRC report fails" {flow_report::drc_count [flow_case drc_garbled.rpt]} {error: *cannot parse line 4 of the DRC report*}
 case "antenna violations that the log does not count fail" {
-    flow_report::route_violations [flow_case drc_clean.rpt] [flow_case route_clean.log] [flow_case antenna_listed.log]
+    flow_report::route_violations [flow_case drc_clean.rpt] [flow_case route_clean_log.txt] [flow_case antenna_listed_log.txt]
 } {error: *antenna report lists violations*}
 case "a missing DRC report fails" {flow_case no_such_drc.rpt} {error: *no report no_such_drc.rpt}
 
 # Logic bench logs
 set logic_closing [dict get $logic::benches failures closing]
 set reset_closing [dict get $logic::benches reset_x_outputs closing]
-case "a clean logic log gives no failures" {logic::count [logic_case logic_clean.log] $logic_closing} 0
-case "a logic log with two failures gives two" {logic::count [logic_case logic_two_failures.log] $logic_closing} 2
-case "a reset log with two unknown outputs gives two" {logic::count [logic_case reset_nan.log] $reset_closing} 2
-case "a log cut off before its closing line fails" {logic::count [logic_case logic_cut_off.log] $logic_closing} {error: *no closing line}
-case "a fatal stop fails" {logic::count [logic_case logic_fatal.log] $logic_closing} {error: *simulation stopped: FATAL*}
-case "an unparsed count fails" {logic::count [logic_case logic_garbled.log] $logic_closing} {error: *no closing line}
-case "a bench without checks fails" {logic::count [logic_case logic_no_checks.log] $logic_closing} {error: *made no check}
-case "two closing lines fail" {logic::count [logic_case reset_twice.log] $reset_closing} {error: *2 closing lines}
+case "a clean logic log gives no failures" {logic::count [logic_case logic_clean_log.txt] $logic_closing} 0
+case "a logic log with two failures gives two" {logic::count [logic_case logic_two_failures_log.txt] $logic_closing} 2
+case "a reset log with two unknown outputs gives two" {logic::count [logic_case reset_nan_log.txt] $reset_closing} 2
+case "a log cut off before its closing line fails" {logic::count [logic_case logic_cut_off_log.txt] $logic_closing} {error: *no closing line}
+case "a fatal stop fails" {logic::count [logic_case logic_fatal_log.txt] $logic_closing} {error: *simulation stopped: FATAL*}
+case "an unparsed count fails" {logic::count [logic_case logic_garbled_log.txt] $logic_closing} {error: *no closing line}
+case "a bench without checks fails" {logic::count [logic_case logic_no_checks_log.txt] $logic_closing} {error: *made no check}
+case "two closing lines fail" {logic::count [logic_case reset_twice_log.txt] $reset_closing} {error: *2 closing lines}
 case "a bench that does not compile fails" {
     global here
     set folder [file join $here .. build tests logic]
