@@ -55,14 +55,9 @@ foreach {label sign} {pos 1 neg 0} {
     # ngspice integrates only up to the sweep's last point, so the linear grid ends at 3.4 kHz
     # exactly. The input source needs an AC value, though the input-referred noise is unused.
     # The deck keeps ngspice's default solver, since KLU gives wrong noise.
-    set deck "* Olidec output noise, $label sign\n[bench::preamble]\n"
-    append deck [bench::fixture $avdd $dvdd "dc $avdd ac 1"]
-    append deck [bench::static_lines $word]
-    append deck ".include \"$nodeset\"\n"
-    append deck ".option gminsteps=0\n"
-    append deck ".control\nset num_threads=1\nop\nlet vod_op = v(outp) - v(outn)\nprint vod_op\n"
-    append deck "noise v(outp,outn) vavdd lin 311 300 3400\nlet noise_band_v = onoise_total\nprint noise_band_v\n"
-    append deck "noise v(outp,outn) vavdd lin 1 1k 1k 1\necho noise: sources at 1 kHz\nprint all\n.endc\n.end\n"
+    set analysis "noise v(outp,outn) vavdd lin 311 300 3400\nlet noise_band_v = onoise_total\nprint noise_band_v\n"
+    append analysis "noise v(outp,outn) vavdd lin 1 1k 1k 1\necho noise: sources at 1 kHz\nprint all\n"
+    set deck [bench::small_signal_deck "Olidec output noise, $label sign" $word $avdd $dvdd $nodeset $analysis]
     set log [bench::run noise_$label $deck 30]
     set values [bench::values $log]
 

@@ -15,15 +15,10 @@ foreach {label sign} {pos 1 neg 0} {
     lassign [bench::settled_nodeset psrr_${label}_start $word $avdd $temp] nodeset settled
 
     # Inject a unit AC signal on AVDD and read the differential output
-    # gmin stepping is skipped, as in the stability bench.
-    set deck "* Olidec supply rejection, $label sign\n[bench::preamble]\n"
-    append deck [bench::fixture $avdd $dvdd "dc $avdd ac 1"]
-    append deck [bench::static_lines $word]
-    append deck ".include \"$nodeset\"\n"
-    append deck ".option gminsteps=0\n"
-    append deck ".control\nset num_threads=1\nop\nlet vod_op = v(outp) - v(outn)\nprint vod_op\nac dec 20 1k 10meg\nlet rejection = -db(v(outp) - v(outn))\n"
-    append deck "meas ac psrr_3k4_${label}_db find rejection at=3.4k\nmeas ac psrr_1m_${label}_db find rejection at=1meg\n"
-    append deck "wrdata psrr_${label}_curve.txt rejection\n.endc\n.end\n"
+    set analysis "ac dec 20 1k 10meg\nlet rejection = -db(v(outp) - v(outn))\n"
+    append analysis "meas ac psrr_3k4_${label}_db find rejection at=3.4k\nmeas ac psrr_1m_${label}_db find rejection at=1meg\n"
+    append analysis "wrdata psrr_${label}_curve.txt rejection\n"
+    set deck [bench::small_signal_deck "Olidec supply rejection, $label sign" $word $avdd $dvdd $nodeset $analysis]
     set values [bench::values [bench::run psrr_$label $deck 30]]
 
     # Check that the operating point is the powered-up state

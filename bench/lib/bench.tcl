@@ -304,6 +304,21 @@ proc bench::settled_nodeset {name word avdd temp {top ""}} {
     return [list $nodeset $settled]
 }
 
+# Give a small-signal deck at one static word, started from a powered-up nodeset
+# AVDD carries a unit AC value. gmin stepping is skipped, as in the stability bench. The
+# control block runs the operating point, prints its output as vod_op for check_state, and
+# then runs the analysis lines given.
+proc bench::small_signal_deck {title word avdd dvdd nodeset analysis} {
+    set deck "* $title\n[preamble]\n"
+    append deck [fixture $avdd $dvdd "dc $avdd ac 1"]
+    append deck [static_lines $word]
+    append deck ".include \"$nodeset\"\n"
+    append deck ".option gminsteps=0\n"
+    append deck ".control\nset num_threads=1\nop\nlet vod_op = v(outp) - v(outn)\nprint vod_op\n"
+    append deck "$analysis.endc\n.end\n"
+    return $deck
+}
+
 # Check that an operating point's output is the powered-up level
 # A nodeset may not hold, and ngspice then steps the sources from zero.
 proc bench::check_state {name found settled} {
