@@ -13,6 +13,7 @@ namespace eval draw {
     variable bus_nets {}
     variable ports {}
     variable power {AVDD AVSS}
+    # Tracks of 0.3 um at 0.3 um spaces, under the 0.39 um of a wide line
     variable track_pitch 0.6
     variable block {}
 }
@@ -275,6 +276,8 @@ proc draw::row {units bulk {gap 0.6}} {
         set below [expr {max($below, -[dict get $kind bottom])}]
         set above [expr {max($above, [dict get $kind top])}]
     }
+    # Keep 0.45 um from the 0.5 um tie to the units' diffusion, and 0.6 um from the gate
+    # pads to the first track, clear of the PMOS well's edge.
     set tie_top [expr {$y0 + 0.5}]
     set origin_y [expr {$tie_top + 0.45 + $below}]
     set channel [expr {$origin_y + $above + 0.6}]

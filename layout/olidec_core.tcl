@@ -12,25 +12,26 @@ load olidec_core -silent
 
 # Device kinds
 # Every MOS is drawn as single-finger units that LVS merges back into the
-# schematic's multi-finger devices, so each kind below is one finger.
-draw::mos mirror pmos 2 6
-draw::mos cascode pmos 2 1
-draw::mos switch pmos 2 0.45
-draw::mos divider pmos 0.5 1
-draw::mos quad_cascode nmos 10 0.5
-draw::mos replica_low nmos 1.2 2.5
-draw::mos return_top pmos 10 1
-draw::mos return_unit pmos 10 4
-draw::mos logic_p4 pmos 4 0.45
-draw::mos logic_p2 pmos 2 0.45
-draw::mos logic_p1 pmos 1 1
-draw::mos logic_n1 nmos 1 0.45
-draw::mos logic_n05 nmos 0.5 1
-draw::mos commutator_switch pmos 8 0.45
-draw::resistor step_reference 0.5 60
-draw::resistor ratio_gate 0.5 60
-draw::capacitor ratio_hold 20 20
-draw::resistor emitter_sink 2 60
+# schematic's multi-finger devices, so each kind below is one finger of a
+# schematic device, whose reasons for its size stand in spice/.
+draw::mos mirror pmos 2 6               ;# step DAC mirror cell, 0.5 uA, L = 6 um for output resistance
+draw::mos cascode pmos 2 1              ;# step DAC cascode finger, short L for headroom
+draw::mos switch pmos 2 0.45            ;# step DAC steering finger
+draw::mos divider pmos 0.5 1            ;# ratio trim unit, one of 192 a side
+draw::mos quad_cascode nmos 10 0.5      ;# quad collector cascode finger, wide for a small VGS swing
+draw::mos replica_low nmos 1.2 2.5      ;# quad cascode replica's lower device, sets the collector level
+draw::mos return_top pmos 10 1          ;# return cascodes and bias replica finger
+draw::mos return_unit pmos 10 4         ;# return mirror finger, long for matching
+draw::mos logic_p4 pmos 4 0.45          ;# commutator NOR series device
+draw::mos logic_p2 pmos 2 0.45          ;# commutator first buffer stage
+draw::mos logic_p1 pmos 1 1             ;# commutator slow gate and delay stages
+draw::mos logic_n1 nmos 1 0.45          ;# commutator NOR pull-down and first buffer stage
+draw::mos logic_n05 nmos 0.5 1          ;# commutator slow gate and delay stages
+draw::mos commutator_switch pmos 8 0.45 ;# commutator switch, about 1.3 kOhm
+draw::resistor step_reference 0.5 60    ;# step DAC reference drop
+draw::resistor ratio_gate 0.5 60        ;# one of three bars of the ratio trim's 92 kOhm gate resistor
+draw::capacitor ratio_hold 20 20        ;# 0.6 pF on the ratio trim's gate
+draw::resistor emitter_sink 2 60        ;# quad emitter sink, about 8 kOhm
 draw::npn
 
 source [file join $root layout step_dac.tcl]
