@@ -5,6 +5,7 @@
 // Plays a list of words through the model and prints each settled output
 // The list file (+words=FILE) holds one "word gain offset ratio hold_ns" line a word, the
 // codes in decimal and two's complement by sign, and the output is read at the end of the hold.
+// The law (+law=0 for A-law, +law=1 for mu-law, A-law by default) holds for the whole run.
 module model_tb;
 
     localparam real PERIOD = 488.28125;
@@ -12,6 +13,8 @@ module model_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       load = 1'b1;
+    logic       law = 1'b0;
+    logic       pd = 1'b0;
     logic [7:0] pcm = 8'hD5;
     logic [4:0] gain_trim_in = 5'd0;
     logic [4:0] offset_trim_in = 5'd0;
@@ -25,8 +28,13 @@ module model_tb;
 
     initial begin
         reg [8*256-1:0] path;
+        reg [8*8-1:0] law_text;
         integer handle, count, word, gain, offset, ratio;
         real hold;
+        if (!$value$plusargs("law=%s", law_text)) law_text = "0";
+        if (law_text == "0") law = 1'b0;
+        else if (law_text == "1") law = 1'b1;
+        else $fatal(1, "model_tb: +law=%0s is neither 0 (A-law) nor 1 (mu-law)", law_text);
         if (!$value$plusargs("words=%s", path)) $fatal(1, "model_tb: no +words=FILE");
         handle = $fopen(path, "r");
         if (handle == 0) $fatal(1, "model_tb: cannot open %0s", path);

@@ -1,5 +1,7 @@
 # A-law levels
 
+source [file join [file dirname [info script]] law.tcl]
+
 namespace eval alaw {
     # One unit is 1/4096 of the 1.0 V full scale
     variable unit_volts [expr {1.0 / 4096}]
@@ -38,49 +40,22 @@ proc alaw::units {word} {
 
 # Give the ideal differential output of a word in volts
 proc alaw::volts {word} {
-    variable unit_volts
-    return [expr {[units $word] * $unit_volts}]
+    return [law::volts alaw $word]
 }
 
 # List the 32 chord endpoints, positive sign first
 proc alaw::endpoints {} {
-    set words {}
-    foreach sign {1 0} {
-        for {set chord 0} {$chord < 8} {incr chord} {
-            foreach step {0 15} {
-                lappend words [encode $sign $chord $step]
-            }
-        }
-    }
-    return $words
+    return [law::endpoints alaw]
 }
 
 # List the words of one sign in rising magnitude
 proc alaw::magnitudes {sign} {
-    set words {}
-    for {set chord 0} {$chord < 8} {incr chord} {
-        for {set step 0} {$step < 16} {incr step} {
-            lappend words [encode $sign $chord $step]
-        }
-    }
-    return $words
+    return [law::magnitudes alaw $sign]
 }
 
-# Key readings by word number, so that 0xD5 and 213 are one word
+# Key readings by word number, each word read once
 proc alaw::by_word {readings} {
-    if {[catch {dict size $readings}]} {
-        error "alaw: the readings are not a list of word and volts pairs"
-    }
-    set result {}
-    dict for {word volts} $readings {
-        lassign [decode $word]
-        set key [expr {$word + 0}]
-        if {[dict exists $result $key]} {
-            error "alaw: word [format 0x%02X $key] is read twice"
-        }
-        dict set result $key $volts
-    }
-    return $result
+    return [law::by_word alaw $readings]
 }
 
 # The smallest and the largest word of each sign, which the trim reads

@@ -1,12 +1,14 @@
 # Extracted core reduction
 
-# Usage: tclsh scripts/merge_units.tcl EXTRACTED MERGED
+# Usage: tclsh scripts/merge_units.tcl ?-npn COUNT? EXTRACTED MERGED
 # The core is drawn as about 1,600 one-finger MOS units, which the extraction lists one by
 # one. Units in parallel (same drain and source in either order, gate, body, model and size)
 # become one multi-finger device again, as in the schematic, with their widths, junction
 # areas and perimeters summed. A MOS unit or an npn13G2 with every terminal on one net is a
 # dummy and is left out. Capacitors between the same two nets are summed. Every other line is
-# kept as it is.
+# kept as it is. An npn13G2 is never joined, because the kit draws each instance's area error
+# on its own, and with -npn the reduction fails unless exactly COUNT working npn13G2 instances
+# stand separately, each of one emitter.
 
 namespace eval merge {}
 
@@ -47,6 +49,7 @@ proc merge::reduce {text} {
     set capacitor_order {}
     set units 0
     set dummies 0
+    set transistors 0
     set seen_subckt 0
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
@@ -85,11 +88,19 @@ proc merge::reduce {text} {
             continue
         }
 
-        # Leave out npn13G2 dummies
-        if {[string toupper $first] eq "X" && [llength $fields] >= 6 && [string equal -nocase npn13g2 [lindex $fields 5]]
-                && [llength [lsort -unique [lrange $fields 1 4]]] == 1} {
-            incr dummies
-            continue
+        # Leave out npn13G2 dummies, and count the working instances
+        if {[string toupper $first] eq "X" && [llength $fields] >= 6 && [string equal -nocase npn13g2 [lindex $fields 5]]} {
+            if {[llength [lsort -unique [lrange $fields 1 4]]] == 1} {
+                incr dummies
+                continue
+            }
+            set values [parameters [lrange $fields 6 end] $line]
+            foreach key {m nx} {
+                if {[dict exists $values $key] && [number [dict get $values $key]] != 1} {
+                    error "merge: an npn13G2 joins several devices ($key=[dict get $values $key]) in: $line"
+                }
+            }
+            incr transistors
         }
 
         # Sum capacitors between the same two nets
@@ -155,13 +166,20 @@ proc merge::reduce {text} {
             }
         }
     }
-    return [list [join $lines \n] $units [dict size $groups] $dummies [dict size $capacitors]]
+    return [list [join $lines \n] $units [dict size $groups] $dummies [dict size $capacitors] $transistors]
 }
 
 # Read, reduce and write
 proc merge::main {arguments} {
+    set expected {}
+    if {[lindex $arguments 0] eq "-npn"} {
+        set arguments [lassign $arguments -> expected]
+        if {![string is integer -strict $expected] || $expected < 0} {
+            error "merge: '$expected' is not a count of npn13G2 instances"
+        }
+    }
     if {[llength $arguments] != 2} {
-        error "usage: tclsh scripts/merge_units.tcl EXTRACTED MERGED"
+        error "usage: tclsh scripts/merge_units.tcl ?-npn COUNT? EXTRACTED MERGED"
     }
     lassign $arguments source target
     if {![file isfile $source]} {
@@ -171,12 +189,15 @@ proc merge::main {arguments} {
     set text [read $handle]
     close $handle
     puts "merge: reading $source"
-    lassign [reduce $text] reduced units devices dummies capacitors
+    lassign [reduce $text] reduced units devices dummies capacitors transistors
+    if {$expected ne "" && $transistors != $expected} {
+        error "merge: $transistors npn13G2 instances stand separately in $source, not $expected"
+    }
     set handle [open $target w]
     puts $handle "* Reduced by scripts/merge_units.tcl from $source; parallel units merged"
     puts $handle $reduced
     close $handle
-    puts "merge: $units MOS units, $dummies dummies left out, $devices devices written, $capacitors capacitors"
+    puts "merge: $units MOS units, $dummies dummies left out, $devices devices written, $capacitors capacitors, $transistors npn13G2"
     puts "merge: wrote $target"
 }
 

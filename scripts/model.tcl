@@ -5,6 +5,7 @@ namespace eval model {
     variable names {
         tail_k1 tail_k2 tail_k4 tail_k8 tail_k16 tail_k32 tail_k64 gain_step x_gain x_offset
         area_ratio ratio_unit transimpedance output_offset offset_step time_constant slew_rate common_mode
+        tail_kh subtract wake_delay
     }
 }
 

@@ -5,7 +5,10 @@
 // Asserts reset in the middle of activity and counts the outputs left unknown
 // The register alone and the model (with its own register) see the same inputs. Each output
 // bit of the register, and each of the model's two outputs, counts once if it is X or Z (or,
-// for a real, not a number or infinite) at any check after reset is asserted.
+// for a real, not a number or infinite) at any check after reset is asserted. PD has no reset,
+// and an unknown PD makes the model's output unknown by design, so PD takes known values only.
+// It moves at random before reset and stays low from the unknown inputs on, so that the later
+// checks see the model's output awake.
 module olidec_reset_tb;
 
     localparam real PERIOD = 488.28125;
@@ -13,11 +16,13 @@ module olidec_reset_tb;
     logic       clk = 1'b0;
     logic       rst_n = 1'bx;
     logic       load = 1'bx;
+    logic       law = 1'bx;
+    logic       pd = 1'b0;
     logic [7:0] pcm = 8'bx;
     logic [4:0] gain_trim_in = 5'bx;
     logic [4:0] offset_trim_in = 5'bx;
     logic [5:0] ratio_trim_in = 6'bx;
-    logic       sign, lead, half;
+    logic       sign, weight_half, lead, half, subtract;
     logic [6:0] weight;
     logic [3:0] step;
     logic [4:0] gain_trim, offset_trim;
@@ -32,7 +37,7 @@ module olidec_reset_tb;
     always #(PERIOD / 2.0) clk = ~clk;
 
     // Outputs found unknown, one flag a bit or real
-    localparam int BITS = 35;
+    localparam int BITS = 37;
     logic [BITS-1:0] unknown_bits = '0;
     logic            unknown_outp = 1'b0;
     logic            unknown_outn = 1'b0;
@@ -49,7 +54,7 @@ module olidec_reset_tb;
     task automatic check_outputs(input string moment);
         logic [BITS-1:0] outputs;
         int found;
-        outputs = {sign, weight, step, lead, half, gain_trim, offset_trim, ratio_pos, ratio_neg};
+        outputs = {sign, weight, weight_half, step, lead, half, subtract, gain_trim, offset_trim, ratio_pos, ratio_neg};
         found = 0;
         for (int bit_index = 0; bit_index < BITS; bit_index++) begin
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
@@ -69,17 +74,26 @@ module olidec_reset_tb;
         $display("olidec_reset_tb: %0s, %0d unknown (outp %f, outn %f)", moment, found, outp, outn);
     endtask
 
+    // Activity of the data inputs
+    typedef enum {QUIET, KNOWN, MIXED, UNKNOWN} activity_mode;
+    activity_mode mode = QUIET;
+
     // Give every data input a random value, or X
+    // In unknown mode LOAD stays high, so that every register takes unknown data before reset.
+    // PD is high a quarter of the time in mixed mode and low otherwise.
     int unsigned seed = 32'd20480;
     task automatic drive_inputs(input bit unknown);
+        pd = mode == MIXED && $urandom(seed) % 4 == 0;
         if (unknown) begin
-            load = 1'bx;
+            load = mode == UNKNOWN ? 1'b1 : 1'bx;
+            law = 1'bx;
             pcm = 8'bx;
             gain_trim_in = 5'bx;
             offset_trim_in = 5'bx;
             ratio_trim_in = 6'bx;
         end else begin
             load = $urandom(seed);
+            law = $urandom(seed);
             pcm = $urandom(seed);
             gain_trim_in = $urandom(seed);
             offset_trim_in = $urandom(seed);
@@ -89,8 +103,6 @@ module olidec_reset_tb;
 
     // Change the data inputs at random times, a few in each clock period
     // In mixed mode a quarter of the changes give X, and in unknown mode all of them do.
-    typedef enum {QUIET, KNOWN, MIXED, UNKNOWN} activity_mode;
-    activity_mode mode = QUIET;
     initial begin : toggle_inputs
         wait (mode != QUIET);
         forever begin
@@ -106,7 +118,7 @@ module olidec_reset_tb;
         mode = MIXED;
         #(PERIOD * 6.8);
 
-        // Load unknown trims, so that a register that reset leaves alone shows
+        // Load unknown words and trims, so that a register that reset leaves alone shows
         mode = UNKNOWN;
         drive_inputs(1'b1);
         #(PERIOD * 1.5);

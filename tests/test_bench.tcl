@@ -32,6 +32,35 @@ case "gain code -1 sets GT0 to GT4 and leaves the ratio lines low" {
     set lines [bench::lines 0xAA {gain -1}]
     list [dict get $lines GT4][dict get $lines GT0] [dict get $lines RTP0][dict get $lines RTN0] [dict get $lines K64]
 } {11 00 1}
+case "A-law word 0xD5 sets K1 and neither KH, SUB nor LEAD" {
+    set lines [bench::lines 0xD5]
+    list [dict get $lines K1] [dict get $lines KH] [dict get $lines SUB] [dict get $lines LEAD] [dict get $lines HALF]
+} {1 0 0 0 1}
+case "mu-law word 0xFF sets KH, SUB and LEAD, with no K line and the positive sign" {
+    set lines [bench::lines 0xFF {law mulaw}]
+    list [dict get $lines KH] [dict get $lines SUB] [dict get $lines LEAD] [dict get $lines SIGN] \
+        [lmap k {1 2 4 8 16 32 64} {dict get $lines K$k}] [lmap b {0 1 2 3} {dict get $lines Q$b}]
+} {1 1 1 1 {0 0 0 0 0 0 0} {0 0 0 0}}
+case "mu-law word 0x00 is chord 7 step 15 in the negative sign" {
+    set lines [bench::lines 0x00 {law mulaw}]
+    list [dict get $lines SIGN] [dict get $lines K64] [dict get $lines KH] [lmap b {0 1 2 3} {dict get $lines Q$b}]
+} {0 1 0 {1 1 1 1}}
+case "an unknown law fails" {bench::lines 0xD5 {law nokit}} {error: *}
+case "the mu-law zero words sort negative first, between -1 and +1, in either order" {
+    list [bench::by_level {0xFE 0xFF 0x7F 0x7E} mulaw] [bench::by_level {0x7E 0x7F 0xFF 0xFE} mulaw]
+} {{0x7E 0x7F 0xFF 0xFE} {0x7E 0x7F 0xFF 0xFE}}
+case "the A-law words sort by level in either order" {
+    list [bench::by_level {0xAA 0x2A 0xD5 0x55}] [bench::by_level {0x55 0xD5 0x2A 0xAA}]
+} {{0x2A 0x55 0xD5 0xAA} {0x2A 0x55 0xD5 0xAA}}
+
+case "a save line takes each v() and i() vector once, in the order met" {
+    bench::save_line {{v(outp) - v(outn)} {-i(VAVDD)} {v(OUTP) + v(xdut.tail)}}
+} "save v(outp) v(outn) i(vavdd) v(xdut.tail)\n"
+case "a save line with no vector fails" {bench::save_line {{1 + 2}}} {error: *no vector to save*}
+case "the HBT nets hold each position's collector, base and emitter once" {
+    bench::hbt_nets
+} {v(xdut.xcore.d1) v(xdut.emitter) v(xdut.xcore.d2) v(xdut.xcore.collector_p) v(xdut.tail) v(xdut.xcore.collector_n)}
+
 case "one slot length gives evenly spaced ends" {
     lmap time [bench::slot_ends 20e-6 3 1e-6] {near [expr {$time * 1e6}]}
 } {21.0000 22.0000 23.0000}

@@ -49,12 +49,30 @@ case "capacitors between the same nets in either order are summed" {
     }
     set total
 } {5e-15}
-case "the counts are units 6, devices 3, dummies 2, capacitors 2" {
+case "the counts are units 6, devices 3, dummies 2, capacitors 2, npn13G2 1" {
     set handle [open [file join $here cases merge units.spice]]
     set text [read $handle]
     close $handle
     lrange [merge::reduce $text] 1 end
-} {6 3 2 2}
+} {6 3 2 2 1}
+case "the expected count of npn13G2 passes" {
+    set target [file join $here .. build tests merged_units.spice]
+    file mkdir [file dirname $target]
+    merge::main [list -npn 1 [file join $here cases merge units.spice] $target]
+    file exists $target
+} 1
+case "one npn13G2 more than the netlist holds fails" {
+    merge::main [list -npn 2 [file join $here cases merge units.spice] [file join $here .. build tests merged_units.spice]]
+} {error: *1 npn13G2 instances stand separately*not 2}
+case "an npn13G2 that joins two devices fails" {
+    merge::reduce ".subckt olidec_core A B\nX0 A B A B sg13_hv_pmos w=2u l=1u\nX1 A B B A npn13g2 nx=1 m=2\n.ends"
+} {error: *npn13G2 joins several devices (m=2)*}
+case "an npn13G2 of two emitters fails" {
+    merge::reduce ".subckt olidec_core A B\nX0 A B A B sg13_hv_pmos w=2u l=1u\nX1 A B B A npn13g2 nx=2\n.ends"
+} {error: *npn13G2 joins several devices (nx=2)*}
+case "a garbled count fails" {
+    merge::main [list -npn many [file join $here cases merge units.spice] [file join $here .. build tests merged_units.spice]]
+} {error: *'many' is not a count*}
 case "a unit with no width fails" {
     merge::reduce ".subckt olidec_core A B\nX0 A B A B sg13_hv_pmos l=1u\n.ends"
 } {error: *no w in*}

@@ -23,4 +23,4 @@ proc register_bench {} {
 }
 
 case "the register compiles with -Wall and no warning" {register_warnings} {}
-case "the register decodes all 256 words, splits all 64 ratio codes, resets to 0xD5 and holds without LOAD" {register_bench} 0
+case "the register decodes all 256 words in both laws, splits all 64 ratio codes, resets to 0xD5 and holds without LOAD" {register_bench} 0

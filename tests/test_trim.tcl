@@ -46,6 +46,11 @@ case "a missing reading fails" {
 } {error: *no reading for word 0x2A}
 case "a garbled reading fails" {trim::solve [dict replace [part 1.0 0.0] 170 0.98x]} {error: *not a number*}
 case "a word read twice fails" {trim::solve [concat [part 1.0 0.0] {0xD5 0.0}]} {error: *read twice}
+case "a word read twice under the same spelling fails" {
+    set readings [part 1.0 0.0]
+    lappend readings [lindex $readings 0] [lindex $readings 1]
+    trim::solve $readings
+} {error: *read twice}
 case "a reading list of odd length fails" {trim::solve {0xD5 0.001 0x55}} {error: *not a list*}
 case "code -1 is 11111" {trim::bits -1} {1 1 1 1 1}
 case "code -16 is 10000" {trim::bits -16} {1 0 0 0 0}
