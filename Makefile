@@ -56,12 +56,13 @@ build/layout/olidec_core.gds: $(wildcard layout/*.tcl) layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 # Extract the core, then merge its parallel units back into the schematic's devices
+# The merge fails unless the quad's 64 npn13G2 stand separately, each with its own area draw.
 extracted: build/extracted/olidec_core_merged.spice
 
 build/extracted/olidec_core_merged.spice: build/layout/olidec_core.gds build/spice/olidec_core.spice scripts/merge_units.tcl
 	rm -f build/extracted/olidec_core.spice
 	signoff extract signoff/olidec_core.toml olidec_core
-	tclsh scripts/merge_units.tcl build/extracted/olidec_core.spice $@
+	tclsh scripts/merge_units.tcl -npn 64 build/extracted/olidec_core.spice $@
 
 unit: install
 	tclsh tests/run.tcl

@@ -8,12 +8,12 @@ set last [alaw::encode 1 7 15]
 
 # Read the quad's nodes at chord 0 step 0 and chord 7 step 15
 set probes {
-    emitter {v(xdut.xcore.emitter)}
+    emitter {v(xdut.emitter)}
     tail {v(xdut.tail)}
     collector_p {v(xdut.xcore.collector_p)}
     collector_n {v(xdut.xcore.collector_n)}
     cascode_p_vds {v(xdut.xcore.cp) - v(xdut.xcore.collector_p)}
-    cascode_n_vds {v(xdut.xcore.cn) - v(xdut.xcore.collector_n)}
+    cascode_n_vds {v(xdut.cn) - v(xdut.xcore.collector_n)}
     bus1_vsd {v(avdd) - v(xdut.xcore.bus1)}
     bus2_vsd {v(avdd) - v(xdut.xcore.bus2)}
 }

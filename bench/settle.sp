@@ -12,6 +12,8 @@ VAVDD avdd_source 0 pwl(0 0 5u {vdd})
 VCLK clk 0 pulse(0 {dvdd} 244.14n 200p 200p 243.94n 488.28125n)
 VRST rst_n 0 pwl(0 {dvdd} 10n {dvdd} 10.2n 0 100n 0 100.2n {dvdd})
 VLOAD load 0 dc {dvdd}
+VLAW law 0 dc 0
+VPD pd_drive 0 dc 0
 VPCM7 pcm7 0 pwl(0 {dvdd} 19.9u {dvdd} 19.9002u 0 29.9u 0 29.9002u {dvdd})
 VPCM6 pcm6 0 dc 0
 VPCM5 pcm5 0 dc {dvdd}
@@ -22,10 +24,11 @@ VPCM1 pcm1 0 dc {dvdd}
 VPCM0 pcm0 0 dc 0
 .include register.inc
 
-.option method=gear
+.option method=gear klu
 
 .control
 set num_threads=1
+save v(outp) v(outn) v(clk) v(xdut.xcore.cp) v(xdut.cn) v(xdut.xcore.d1) v(xdut.xcore.d2) v(xdut.xcore.collector_p) v(xdut.xcore.collector_n)
 tran 5n 40u 0 20n uic
 let vod = v(outp) - v(outn)
 
@@ -46,9 +49,9 @@ print settle_fall_us settle_rise_us
 
 * Peak excursion of the cascode drains and peak VBC of the pair across both edges
 meas tran drain_p_min min v(xdut.xcore.cp) from=19.9u to=40u
-meas tran drain_n_min min v(xdut.xcore.cn) from=19.9u to=40u
+meas tran drain_n_min min v(xdut.cn) from=19.9u to=40u
 meas tran drain_p_max max v(xdut.xcore.cp) from=19.9u to=40u
-meas tran drain_n_max max v(xdut.xcore.cn) from=19.9u to=40u
+meas tran drain_n_max max v(xdut.cn) from=19.9u to=40u
 let drain_excursion_v = drain_p_max - drain_p_min
 if drain_n_max - drain_n_min > drain_excursion_v
   let drain_excursion_v = drain_n_max - drain_n_min

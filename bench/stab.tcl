@@ -15,12 +15,14 @@ set folder [bench::setting SIGNOFF_DIR]
 set handle [open [file join $bench::root spice olidec_dac.spice]]
 set text [read $handle]
 close $handle
-if {[regsub -all {\n\+ iv_converter\n} $text "\n+ iv_converter_probe\n" text] != 1} {
+if {[regsub -all {(\n\+[^\n]*) iv_converter\n} $text "\\1 iv_converter_probe\n" text] != 1} {
     error "stab: the analog top has no single converter instance to probe"
 }
 append text {
 .subckt iv_converter_probe AVDD AVSS INP INN OUTP OUTN VOCM IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B
-XAMP AVDD AVSS INP INN OUTP OUTN VOCM CMSENSE IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B iv_amplifier
++ EARLY EARLYB
+XAMP AVDD AVSS INP INN OUTP OUTN VOCM CMSENSE IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B
++ EARLY EARLYB iv_amplifier
 VBRP feed_p OUTP dc 0 ac 0
 VBRN feed_n OUTN dc 0 ac 0
 IINJP AVSS OUTP dc 0 ac 0

@@ -10,6 +10,8 @@ VAVDD avdd_source 0 pwl(0 0 10u {vdd})
 VCLK clk 0 pulse(0 {dvdd} 244n 200p 200p 244n 488.28125n)
 VRST rst_n 0 pwl(0 {dvdd} 10n {dvdd} 10.2n 0 100n 0 100.2n {dvdd})
 VLOAD load 0 dc {dvdd}
+VLAW law 0 dc 0
+VPD pd_drive 0 dc 0
 VPCM7 pcm7 0 dc {dvdd}
 VPCM6 pcm6 0 dc 0
 VPCM5 pcm5 0 dc {dvdd}
@@ -21,9 +23,10 @@ VPCM0 pcm0 0 dc 0
 .include register.inc
 
 * AVDD reaches 90% at 9 us, so the output is judged at 29 us against its level at 60 us
-.option method=gear
+.option method=gear klu
 .control
 set num_threads=1
+save v(outp) v(outn)
 tran 20n 60u 0 50n uic
 let vod = v(outp) - v(outn)
 meas tran vod_29us avg vod from=28.9u to=29u

@@ -4,6 +4,8 @@ source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
 source [file join $bench::root scripts measure.tcl]
 
 set corner [bench::corner]
+set law [expr {[llength $argv] > 0 ? [lindex $argv 0] : "alaw"}]
+measure::law $law
 
 # Read the six trim words once at 27 C and 3.3 V with every trim at zero
 # In level order no step between neighbours passes 0.52 V, which settles in the 2 us slot.
@@ -21,13 +23,15 @@ lassign [trim::solve $corrected] gain_code offset_code gain offset
 puts [format "trim: gain %.5f, offset %.3f mV, GT %d, OT %d" $gain [expr {$offset * 1000}] $gain_code $offset_code]
 set trims [dict create gain $gain_code offset $offset_code ratio $ratio_code]
 
-# Measure the 32 endpoints at the corner with the trims held
-# In level order the largest step is 0.47 V inside chord 7, settled in the 1.6 us slot.
-puts "trim: measuring the endpoints at [dict get $corner name]"
-set endpoints [bench::sweep trim_endpoints [bench::by_level [alaw::endpoints]] [dict get $corner avdd] [dict get $corner temp] $trims 1.6e-6]
-lassign [measure::worst_endpoint $endpoints] worst worst_word
-lassign [measure::worst_endpoint $endpoints 0.01] worst_1pct
-set zero [measure::code_zero $endpoints]
+# Measure the 32 endpoints of the law at the corner with the trims held
+# The A-law trim serves mu-law as it is. In level order the largest step is 0.47 V inside
+# chord 7, settled in the 1.6 us slot.
+puts "trim: measuring the endpoints of $law at [dict get $corner name]"
+set endpoints [bench::sweep trim_endpoints [bench::by_level [${law}::endpoints] $law] [dict get $corner avdd] \
+    [dict get $corner temp] [dict merge $trims [dict create law $law]] 1.6e-6]
+lassign [measure::worst_endpoint $endpoints 0.015 $law] worst worst_word
+lassign [measure::worst_endpoint $endpoints 0.01 $law] worst_1pct
+set zero [measure::code_zero $endpoints $law]
 puts [format "trim: worst endpoint 0x%02X at %.3f of its limit" $worst_word $worst]
 
 # Write both sets of readings for the datasheet's curves
@@ -36,9 +40,9 @@ puts [format "trim: worst endpoint 0x%02X at %.3f of its limit" $worst_word $wor
 set table [file join [bench::setting SIGNOFF_DIR] trim_readings.csv]
 set handle [open $table w]
 puts $handle "state,word,ideal_v,volts"
-foreach {state taken} [list untrimmed $readings trimmed $endpoints] {
+foreach {state taken taken_law} [list untrimmed $readings alaw trimmed $endpoints $law] {
     dict for {word volts} $taken {
-        puts $handle [format "%s,%d,%.9g,%.9g" $state $word [alaw::volts $word] $volts]
+        puts $handle [format "%s,%d,%.9g,%.9g" $state $word [${taken_law}::volts $word] $volts]
     }
 }
 close $handle

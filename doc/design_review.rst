@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, and again after the first ch
 cases worked by hand from the plan, and their figures are hand estimates. R8 to R15 come from a review of the first
 chain, which ran its sign-off on a clean clone, fitted its mismatch samples and looked at its waveforms. R16 to R20
 come from a review of the three-trim plan, and R21 to R25 from a review of the changed plan as built. R26 and R27
-are faults that the first sign-off with the extracted core found. Each is covered by a bench or test of the project,
-whose figures stand in the README's results table.
+are faults that the first sign-off with the extracted core found, and a later trace by simulation named their causes.
+R28 to R32 come from a review of the plan's modes (mu-law decoding and power-down) and of the drawn macro. Each is
+covered by a bench or test of the project, whose figures stand in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -194,17 +195,64 @@ whose figures stand in the README's results table.
      - Stretch row ``endpoint_error_1pct`` and row ``endpoint_error_mismatch`` over 20 samples of ``trim``.
    * - R26
      - With the extracted core inside the chain, the DNL sweep read 0.54 to 0.65 steps at the three corners, worst
-       from chord 1 step 15 to step 14 in the negative sign. A word at the lowest chords settles more slowly than on
-       the schematic, 0.165 mV from its final level 1 us after a change from chord 2 to chord 1 at slow_cold against
-       0.007 mV on the schematic.
+       from chord 1 step 15 to step 14 in the negative sign. A trace at slow_cold, from 0x75 to 0x4A, found the slow
+       node: the minority collector, collector_n, whose extracted 315 fF its weak-inversion cascode charges at
+       about 7 nA, with a time constant of 1.06 us against 0.22 us on the schematic core.
      - Missed dnl.
-     - A word that changes the chord or the sign holds 3 us in the DNL sweep. The node that carries the slow part is
-       not found yet (doc/notes/layout.md). The macro's sample period is 125 us.
-     - Row ``dnl`` at every corner on the extracted core.
+     - A word that changes the chord or the sign holds 3 us in the DNL sweep, and so does every word of mu-law chord
+       0, whose half-unit tail leaves the minority side 3.9 nA. Less capacitance on the collector nets, or a higher
+       least current on the minority side, would remove the slow node, and waits for a redraw of the core. The
+       macro's sample period is 125 us.
+     - Rows ``dnl`` and ``mulaw_dnl`` at every corner on the extracted core.
    * - R27
-     - With the extracted core, the supply rejection at 1 MHz fell from 52.5 to about 34 dB in both signs. The
-       extraction puts 2.6 pF on AVDD, some of it coupled to the core's nodes, and the path is not traced yet.
-     - Erodes the 30 dB margin.
-     - None yet. The rows hold with 4 dB to spare.
-     - Rows ``psrr_1m_pos`` and ``psrr_1m_neg`` on the extracted core.
-
+     - With the extracted core, the supply rejection at 1 MHz fell from 52.5 to about 34 dB in both signs. A trace at
+       tt found nine couplings: AVDD and the static RTN lines, at AVDD when RT is zero, into the D2 side of the ratio
+       trim and d2, and RET and S into CN, SN and SP. At fast_hot the 3.4 kHz figure comes from impact ionization
+       in the trimmed reference's NMOS cascodes XCFIX and XCTRIM4, which stand 2.4 to 2.6 V, and chord 7 step 15
+       gives 41.8 dB there, below the 46 dB of the half-scale row.
+     - Erodes the 30 dB margin, and full scale misses the level of the 3.4 kHz row.
+     - Not fixed yet. The shielding of the D2 side and the rerouting of RET and S wait for a redraw of the core,
+       and a reference cascode that does not stand most of the supply for a change of the chord source with its
+       layout. The rows, judged at half scale as the specification asks, hold with 4 dB and 1.9 dB to spare.
+     - Rows ``psrr_1m_pos``, ``psrr_1m_neg``, ``psrr_3k4_pos`` and ``psrr_3k4_neg`` on the extracted core.
+   * - R28
+     - Once the whole macro is the drawn leaf, a merge that joined a position's 16 npn13G2 into one would raise the
+       quad's ratio error from 5% to about 20% sigma, and a third of the dice would need an RT code outside its range.
+     - The trim could not finish on many dice.
+     - The merge never joins an npn13G2, and ``make extracted`` now passes ``-npn 64`` to scripts/merge_units.tcl,
+       which fails unless exactly 64 working npn13G2 stand separately, each of one emitter (nx and m of 1).
+     - ``tests/test_merge.tcl``: the expected count passes, one more fails, m=2 and nx=2 fail, a garbled count
+       fails. ``make extracted`` in every CI run.
+   * - R29
+     - In power-down with the mirrors cut, the emitter node falls to AVSS and the bases follow through D1 and D2, while
+       a floating tail holds near 0.6 V on leakage, so Q3 and Q4 reach -0.2 to -0.3 V of VBE at fast_hot.
+     - Fails pd_stress.
+     - An hv NMOS switch joins the tail to the emitter node in power-down, the cascode gates go to AVSS, and the
+       step DAC wakes before the cascode gates and the chord source. The tail switch opens with the step DAC, not
+       with the chord source as first planned, because a tail held at the emitter node after the bases rise made
+       the pair a mirror of the diodes into cut cascodes (doc/notes/power_down.md).
+     - Rows ``pd_stress_vce`` and ``pd_stress_vbe`` of bench ``power_down``, over power-down, PD falling and PD
+       rising at every corner.
+   * - R30
+     - The mu-law zero words 0xFF and 0x7F decode to ±16.5 (e_h - e_s) units, so the half-unit tail and the
+       subtraction must agree within 1.5%, which devices of another geometry in weak inversion miss.
+     - Fails mulaw_dnl.
+     - The subtraction is two fingers of the half unit's width in series, from the same gain-trimmed unit gate,
+       within 0.35% of 33/64 of the half-unit tail at every corner and crossing (doc/notes/mulaw.md). The mu-law
+       DNL bench prints the zero gap as its own figure.
+     - Rows ``mulaw_dnl`` and ``mulaw_zero_gap`` at every corner; figure ``subtract_error_pct`` of
+       ``chord_source_block``.
+   * - R31
+     - A branch of the chord source moves 3.3% per mV of source drop at -20 C, and the extraction is capacitance only,
+       so drops in the unit grid's source straps after the 27 C trim are invisible to every bench.
+     - Would erode endpoint_error at the temperature corners, unseen.
+     - Open. The chord source is not drawn yet, and its layout script is to print the largest strap drop between the
+       reference and any branch as the row chord_strap_drop of its own configuration.
+     - Row ``chord_strap_drop``, listed in signoff/pending with the drawn chord source.
+   * - R32
+     - Taking the A-law rule s = D[7] after inverting every bit gives word 0x80, the largest positive mu-law level,
+       as -0.980 V.
+     - Mirrors every mu-law level.
+     - The sign is W[7] in both laws, and mu-law inverts the other seven bits.
+     - ``tests/test_mulaw.tcl`` (0x80 to +4015.5 units, 0x00 to -4015.5, 0xFF and 0x7F to 0, 0xFE to +1),
+       tb/olidec_reg_tb.sv and the logic bench over every word in both laws, and row ``mulaw_function``.

@@ -1,5 +1,5 @@
 * Bias distribution
-.subckt bias AVDD AVSS IBIN ISTEP IQUAD IOTA IRATIO
+.subckt bias AVDD AVSS IBIN ISTEP IQUAD IOTA IRATIO EARLY EARLYB LATE
 
 * PMOS reference diode
 * The resistor drops the cascode gate below the mirror gate, which sets every
@@ -32,5 +32,13 @@ XCNMOS nmos_gate nmos_cascode nmos_ref AVSS sg13_hv_nmos w=200u l=1u ng=20 $ cas
 * Step DAC output
 XMSTEP step_source nmos_gate AVSS AVSS sg13_hv_nmos w=100u l=2u ng=20 $ 10 uA copy
 XCSTEP ISTEP nmos_cascode step_source AVSS sg13_hv_nmos w=200u l=1u ng=20 $ cascode
+
+* Power-down
+* The step DAC's reference and the quad's cascode gates are cut at the pins, so that the step
+* DAC wakes with the bias and the cascodes only when LATE falls, after the emitter node is up.
+XSPCUT pmos_gate EARLYB AVDD AVDD sg13_hv_pmos w=1u l=0.45u $ cuts every PMOS copy
+XSNCUT nmos_gate EARLY AVSS AVSS sg13_hv_nmos w=1u l=0.45u $ cuts the NMOS copy
+XSSTEPCUT ISTEP EARLYB AVDD AVDD sg13_hv_pmos w=1u l=0.45u $ cuts the step DAC at its gate
+XSQUADCUT IQUAD LATE AVSS AVSS sg13_hv_nmos w=1u l=0.45u $ takes the quad's cascode gates to AVSS
 
 .ends bias

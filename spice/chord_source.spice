@@ -1,6 +1,6 @@
 * Chord source
 * Typed out by spice/chord_source.tcl; change the script, not this file.
-.subckt chord_source AVDD AVSS IREF K1 K1B K2 K2B K4 K4B K8 K8B K16 K16B K32 K32B K64 K64B GT0 GT0B GT1 GT1B GT2 GT2B GT3 GT3B GT4 GT4B TAIL RET IBOUT SWITCH_RAIL
+.subckt chord_source AVDD AVSS IREF KH KHB K1 K1B K2 K2B K4 K4B K8 K8B K16 K16B K32 K32B K64 K64B SUB SUBB GT0 GT0B GT1 GT1B GT2 GT2B GT3 GT3B GT4 GT4B TAIL RET SUBTRACT EMITTER IBOUT SWITCH_RAIL EARLY EARLYB LATE LATEB
 
 * Input reference
 * Each reference stack passes its current through a resistor from the cascode
@@ -9,33 +9,39 @@ XRIN IREF in_gate AVSS rppd w=0.5u l=40u b=0 $ 20 kOhm, mirror drain near 0.2 V
 XMIN in_drain in_gate AVSS AVSS sg13_hv_nmos w=300u l=6u ng=20 $ 10 uA, moderate inversion, L=6u like the trim cells
 XCIN in_gate IREF in_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 $ wide cascode for low saturation voltage
 
+* Cascode lines of the reference copies
+XSOUTPASS IREF EARLYB out_cascode AVSS sg13_hv_nmos w=2u l=0.45u $ passes IREF, no DC current
+XSOUTCUT out_cascode EARLY AVSS AVSS sg13_hv_nmos w=1u l=0.45u $ cuts the copy into IBOUT in power-down
+XSFIXPASS IREF LATEB fix_cascode AVSS sg13_hv_nmos w=2u l=0.45u $ passes IREF, no DC current
+XSFIXCUT fix_cascode LATE AVSS AVSS sg13_hv_nmos w=1u l=0.45u $ cuts the trimmed reference in power-down
+
 * Constant copy out of IBOUT
 XMOUT out_drain in_gate AVSS AVSS sg13_hv_nmos w=300u l=6u ng=20 $ 10 uA copy
-XCOUT IBOUT IREF out_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 $ cascode
+XCOUT IBOUT out_cascode out_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 $ cascode
 
 * Fixed part of the trimmed reference, 8.72 uA
 XMFIX fix_drain in_gate AVSS AVSS sg13_hv_nmos w=261.6u l=6u ng=16 $ 8.72 uA, gain at GT = -16
-XCFIX sum_cascode IREF fix_drain AVSS sg13_hv_nmos w=174.4u l=1u ng=16 $ cascode
+XCFIX sum_cascode fix_cascode fix_drain AVSS sg13_hv_nmos w=174.4u l=1u ng=16 $ cascode
 
 * Gain trim cells of 0.08 uA steps, offset binary
 XMTRIM0 trim0_drain in_gate AVSS AVSS sg13_hv_nmos w=2.4u l=6u $ 0.08 uA step
-XCTRIM0 trim0_steer IREF trim0_drain AVSS sg13_hv_nmos w=4.8u l=1u $ cascode
+XCTRIM0 trim0_steer fix_cascode trim0_drain AVSS sg13_hv_nmos w=4.8u l=1u $ cascode
 XSTRIM0ON sum_cascode GT0 trim0_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT0 is high
 XSTRIM0OFF AVDD GT0B trim0_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
 XMTRIM1 trim1_drain in_gate AVSS AVSS sg13_hv_nmos w=4.8u l=6u $ 0.16 uA step
-XCTRIM1 trim1_steer IREF trim1_drain AVSS sg13_hv_nmos w=9.6u l=1u $ cascode
+XCTRIM1 trim1_steer fix_cascode trim1_drain AVSS sg13_hv_nmos w=9.6u l=1u $ cascode
 XSTRIM1ON sum_cascode GT1 trim1_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT1 is high
 XSTRIM1OFF AVDD GT1B trim1_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
 XMTRIM2 trim2_drain in_gate AVSS AVSS sg13_hv_nmos w=9.6u l=6u $ 0.32 uA step
-XCTRIM2 trim2_steer IREF trim2_drain AVSS sg13_hv_nmos w=19.2u l=1u $ cascode
+XCTRIM2 trim2_steer fix_cascode trim2_drain AVSS sg13_hv_nmos w=19.2u l=1u $ cascode
 XSTRIM2ON sum_cascode GT2 trim2_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT2 is high
 XSTRIM2OFF AVDD GT2B trim2_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
 XMTRIM3 trim3_drain in_gate AVSS AVSS sg13_hv_nmos w=19.2u l=6u $ 0.64 uA step
-XCTRIM3 trim3_steer IREF trim3_drain AVSS sg13_hv_nmos w=38.4u l=1u $ cascode
+XCTRIM3 trim3_steer fix_cascode trim3_drain AVSS sg13_hv_nmos w=38.4u l=1u $ cascode
 XSTRIM3ON sum_cascode GT3 trim3_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT3 is high
 XSTRIM3OFF AVDD GT3B trim3_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
 XMTRIM4 trim4_drain in_gate AVSS AVSS sg13_hv_nmos w=38.4u l=6u $ 1.28 uA step
-XCTRIM4 trim4_steer IREF trim4_drain AVSS sg13_hv_nmos w=76.8u l=1u $ cascode
+XCTRIM4 trim4_steer fix_cascode trim4_drain AVSS sg13_hv_nmos w=76.8u l=1u $ cascode
 XSTRIM4ON sum_cascode GT4B trim4_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT4B is high
 XSTRIM4OFF AVDD GT4 trim4_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
 
@@ -128,5 +134,38 @@ XMRETURN64 return64_drain unit_gate AVSS AVSS sg13_hv_nmos w=640u l=10u ng=128 $
 XCRETURN64 return64_steer unit_cascode return64_drain AVSS sg13_hv_nmos w=1280u l=1u ng=128 $ cascode, 20u per unit
 XSRETURN64ON RET K64 return64_steer AVSS sg13_hv_nmos w=64u l=0.45u ng=8 $ selects k = 64
 XSRETURN64OFF AVDD K64B return64_steer AVSS sg13_hv_nmos w=64u l=0.45u ng=8 $ dumps k = 64
+
+* Half unit to the tail, mu-law chord 0
+XMTAILH tailh_drain unit_gate AVSS AVSS sg13_hv_nmos w=5u l=10u ng=1 $ half unit, one finger of the unit
+XCTAILH tailh_steer unit_cascode tailh_drain AVSS sg13_hv_nmos w=10u l=1u ng=1 $ cascode, 20u per unit
+XSTAILHON TAIL KH tailh_steer AVSS sg13_hv_nmos w=0.5u l=0.45u $ selects k = 0.5
+XSTAILHOFF AVDD KHB tailh_steer AVSS sg13_hv_nmos w=0.5u l=0.45u $ dumps k = 0.5
+
+* Half unit to the return, mu-law chord 0
+XMRETURNH returnh_drain unit_gate AVSS AVSS sg13_hv_nmos w=5u l=10u ng=1 $ half unit, one finger of the unit
+XCRETURNH returnh_steer unit_cascode returnh_drain AVSS sg13_hv_nmos w=10u l=1u ng=1 $ cascode, 20u per unit
+XSRETURNHON RET KH returnh_steer AVSS sg13_hv_nmos w=0.5u l=0.45u $ selects k = 0.5
+XSRETURNHOFF AVDD KHB returnh_steer AVSS sg13_hv_nmos w=0.5u l=0.45u $ dumps k = 0.5
+
+* Zero subtraction sink from CN, 33/128 of a unit
+XMSUBTRACTA subtract_drain unit_gate subtract_middle AVSS sg13_hv_nmos w=5u l=9.87u ng=1 $ upper finger of the stack
+XMSUBTRACTB subtract_middle unit_gate AVSS AVSS sg13_hv_nmos w=5u l=9.87u ng=1 $ lower finger of the stack
+XCSUBTRACT subtract_steer unit_cascode subtract_drain AVSS sg13_hv_nmos w=5.16u l=1u ng=1 $ cascode, 20u per unit
+XSSUBTRACTON SUBTRACT SUB subtract_steer AVSS sg13_hv_nmos w=0.5u l=0.45u $ selects the subtraction in mu-law
+XSSUBTRACTOFF AVDD SUBB subtract_steer AVSS sg13_hv_nmos w=0.5u l=0.45u $ dumps it in A-law
+
+* Zero subtraction twin into the return, 33/128 of a unit
+XMSUBRETURNA subreturn_drain unit_gate subreturn_middle AVSS sg13_hv_nmos w=5u l=9.87u ng=1 $ upper finger of the stack
+XMSUBRETURNB subreturn_middle unit_gate AVSS AVSS sg13_hv_nmos w=5u l=9.87u ng=1 $ lower finger of the stack
+XCSUBRETURN subreturn_steer unit_cascode subreturn_drain AVSS sg13_hv_nmos w=5.16u l=1u ng=1 $ cascode, 20u per unit
+XSSUBRETURNON RET SUB subreturn_steer AVSS sg13_hv_nmos w=0.5u l=0.45u $ selects the subtraction in mu-law
+XSSUBRETURNOFF AVDD SUBB subreturn_steer AVSS sg13_hv_nmos w=0.5u l=0.45u $ dumps it in A-law
+
+* Power-down
+XSSUMCUT sum_gate LATEB AVDD AVDD sg13_hv_pmos w=1u l=0.45u $ cuts the sum diode and its copies, the copy gate follows through XRCOPY
+XSUNITCUT unit_gate LATE AVSS AVSS sg13_hv_nmos w=1u l=0.45u $ cuts every chord branch
+XSRAILCUT rail_gate LATE AVSS AVSS sg13_hv_nmos w=1u l=0.45u $ turns the rail follower off
+XSRETURNCUT RET LATEB AVDD AVDD sg13_hv_pmos w=1u l=0.45u $ cuts the return mirror in the core
+XSTAILHOLD TAIL EARLY EMITTER AVSS sg13_hv_nmos w=1u l=0.45u $ joins the tail to the emitter node
 
 .ends chord_source

@@ -22,7 +22,7 @@ proc units {count} {
 # Write the header
 emit "* Chord source"
 emit "* Typed out by spice/chord_source.tcl; change the script, not this file."
-emit ".subckt chord_source AVDD AVSS IREF K1 K1B K2 K2B K4 K4B K8 K8B K16 K16B K32 K32B K64 K64B GT0 GT0B GT1 GT1B GT2 GT2B GT3 GT3B GT4 GT4B TAIL RET IBOUT SWITCH_RAIL"
+emit ".subckt chord_source AVDD AVSS IREF KH KHB K1 K1B K2 K2B K4 K4B K8 K8B K16 K16B K32 K32B K64 K64B SUB SUBB GT0 GT0B GT1 GT1B GT2 GT2B GT3 GT3B GT4 GT4B TAIL RET SUBTRACT EMITTER IBOUT SWITCH_RAIL EARLY EARLYB LATE LATEB"
 
 # Add the input reference
 emit ""
@@ -33,17 +33,28 @@ emit "XRIN IREF in_gate AVSS rppd w=0.5u l=$resistor_length b=0 \$ 20 kOhm, mirr
 emit "XMIN in_drain in_gate AVSS AVSS sg13_hv_nmos w=300u l=6u ng=20 \$ 10 uA, moderate inversion, L=6u like the trim cells"
 emit "XCIN in_gate IREF in_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 \$ wide cascode for low saturation voltage"
 
+# Add the copies' cascode lines
+# Every copy of the input reference takes its cascode gate from IREF through a pass switch,
+# so that power-down cuts the copies and leaves IREF flowing into its own diode. The copy
+# into IBOUT feeds the bias block and wakes first, and the trimmed reference wakes late.
+emit ""
+emit "* Cascode lines of the reference copies"
+emit "XSOUTPASS IREF EARLYB out_cascode AVSS sg13_hv_nmos w=2u l=0.45u \$ passes IREF, no DC current"
+emit "XSOUTCUT out_cascode EARLY AVSS AVSS sg13_hv_nmos w=1u l=0.45u \$ cuts the copy into IBOUT in power-down"
+emit "XSFIXPASS IREF LATEB fix_cascode AVSS sg13_hv_nmos w=2u l=0.45u \$ passes IREF, no DC current"
+emit "XSFIXCUT fix_cascode LATE AVSS AVSS sg13_hv_nmos w=1u l=0.45u \$ cuts the trimmed reference in power-down"
+
 # Add the output copy
 emit ""
 emit "* Constant copy out of IBOUT"
 emit "XMOUT out_drain in_gate AVSS AVSS sg13_hv_nmos w=300u l=6u ng=20 \$ 10 uA copy"
-emit "XCOUT IBOUT IREF out_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 \$ cascode"
+emit "XCOUT IBOUT out_cascode out_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 \$ cascode"
 
 # Add the fixed part
 emit ""
 emit "* Fixed part of the trimmed reference, 8.72 uA"
 emit "XMFIX fix_drain in_gate AVSS AVSS sg13_hv_nmos w=261.6u l=6u ng=16 \$ 8.72 uA, gain at GT = -16"
-emit "XCFIX sum_cascode IREF fix_drain AVSS sg13_hv_nmos w=174.4u l=1u ng=16 \$ cascode"
+emit "XCFIX sum_cascode fix_cascode fix_drain AVSS sg13_hv_nmos w=174.4u l=1u ng=16 \$ cascode"
 
 # Add the gain trim cells
 # Bit 4 adds its step on GT4B, which turns the two's complement code into offset binary.
@@ -54,7 +65,7 @@ emit "* Gain trim cells of 0.08 uA steps, offset binary"
 foreach {bit weight on off} {0 1 GT0 GT0B 1 2 GT1 GT1B 2 4 GT2 GT2B 3 8 GT3 GT3B 4 16 GT4B GT4} {
     set width [expr {2.4 * $weight}]
     emit "XMTRIM$bit trim${bit}_drain in_gate AVSS AVSS sg13_hv_nmos w=[format %g $width]u l=6u \$ [format %g [expr {0.08 * $weight}]] uA step"
-    emit "XCTRIM$bit trim${bit}_steer IREF trim${bit}_drain AVSS sg13_hv_nmos w=[format %g [expr {2 * $width}]]u l=1u \$ cascode"
+    emit "XCTRIM$bit trim${bit}_steer fix_cascode trim${bit}_drain AVSS sg13_hv_nmos w=[format %g [expr {2 * $width}]]u l=1u \$ cascode"
     emit "XSTRIM${bit}ON sum_cascode $on trim${bit}_steer AVSS sg13_hv_nmos w=1u l=0.45u \$ adds the step when $on is high"
     emit "XSTRIM${bit}OFF AVDD $off trim${bit}_steer AVSS sg13_hv_nmos w=1u l=0.45u \$ dumps the step otherwise"
 }
@@ -125,6 +136,49 @@ foreach {label target header} $branches {
         emit "XS$label${k}OFF AVDD K${k}B $steer AVSS sg13_hv_nmos w=${k}u l=0.45u ng=$fingers \$ dumps k = $k"
     }
 }
+
+# Add the half units of mu-law chord 0
+# A half unit is one finger of the unit at the same length, so only its width differs.
+foreach {label target} {TAIL TAIL RETURN RET} {
+    set prefix [string tolower $label]
+    emit ""
+    emit "* Half unit to the [expr {$label eq "TAIL" ? "tail" : "return"}], mu-law chord 0"
+    emit "XM${label}H ${prefix}h_drain unit_gate AVSS AVSS sg13_hv_nmos w=[expr {$unit_width / $unit_fingers}]u l=$unit_length ng=1 \$ half unit, one finger of the unit"
+    emit "XC${label}H ${prefix}h_steer unit_cascode ${prefix}h_drain AVSS sg13_hv_nmos w=10u l=1u ng=1 \$ cascode, 20u per unit"
+    emit "XS${label}HON $target KH ${prefix}h_steer AVSS sg13_hv_nmos w=0.5u l=0.45u \$ selects k = 0.5"
+    emit "XS${label}HOFF AVDD KHB ${prefix}h_steer AVSS sg13_hv_nmos w=0.5u l=0.45u \$ dumps k = 0.5"
+}
+
+# Add the mu-law zero subtraction
+# Each branch is two fingers of the half unit's width in series, which carry 33/64 of the half
+# unit. A stack of two equal fingers carries 0.509 of one finger in the kit's model, not 0.5,
+# so each is 9.87 um long, which holds the ratio within 0.25% at tt, slow_cold and fast_hot.
+# The sink takes the current from the CN drain and its twin adds the same into the return,
+# which splits it between both drains, so the drains see a differential current with no
+# common mode. In A-law both dump to AVDD.
+foreach {label target} {SUBTRACT SUBTRACT SUBRETURN RET} {
+    set prefix [string tolower $label]
+    emit ""
+    emit "* Zero subtraction [expr {$label eq "SUBTRACT" ? "sink from CN" : "twin into the return"}], 33/128 of a unit"
+    emit "XM${label}A ${prefix}_drain unit_gate ${prefix}_middle AVSS sg13_hv_nmos w=[expr {$unit_width / $unit_fingers}]u l=9.87u ng=1 \$ upper finger of the stack"
+    emit "XM${label}B ${prefix}_middle unit_gate AVSS AVSS sg13_hv_nmos w=[expr {$unit_width / $unit_fingers}]u l=9.87u ng=1 \$ lower finger of the stack"
+    emit "XC$label ${prefix}_steer unit_cascode ${prefix}_drain AVSS sg13_hv_nmos w=5.16u l=1u ng=1 \$ cascode, 20u per unit"
+    emit "XS${label}ON $target SUB ${prefix}_steer AVSS sg13_hv_nmos w=0.5u l=0.45u \$ selects the subtraction in mu-law"
+    emit "XS${label}OFF AVDD SUBB ${prefix}_steer AVSS sg13_hv_nmos w=0.5u l=0.45u \$ dumps it in A-law"
+}
+
+# Add the power-down switches
+# Each mirror is cut at its gate. In power-down the tail switch holds the quad's tail at the
+# emitter node, so the pair never sees a reverse base-emitter voltage while the bases fall.
+# It opens with EARLY, as the step DAC wakes. Held until LATE, it made the pair a mirror of
+# the diodes into collectors whose cascodes were still cut, which saturated both devices.
+emit ""
+emit "* Power-down"
+emit "XSSUMCUT sum_gate LATEB AVDD AVDD sg13_hv_pmos w=1u l=0.45u \$ cuts the sum diode and its copies, the copy gate follows through XRCOPY"
+emit "XSUNITCUT unit_gate LATE AVSS AVSS sg13_hv_nmos w=1u l=0.45u \$ cuts every chord branch"
+emit "XSRAILCUT rail_gate LATE AVSS AVSS sg13_hv_nmos w=1u l=0.45u \$ turns the rail follower off"
+emit "XSRETURNCUT RET LATEB AVDD AVDD sg13_hv_pmos w=1u l=0.45u \$ cuts the return mirror in the core"
+emit "XSTAILHOLD TAIL EARLY EMITTER AVSS sg13_hv_nmos w=1u l=0.45u \$ joins the tail to the emitter node"
 
 # Close the subcircuit
 emit ""

@@ -1,6 +1,8 @@
 * I/V converter
 .subckt iv_converter AVDD AVSS INP INN OUTP OUTN VOCM IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B
-XAMP AVDD AVSS INP INN OUTP OUTN VOCM CMSENSE IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B iv_amplifier  $ OTA, CMFB, bias and offset trim
++ EARLY EARLYB
+XAMP AVDD AVSS INP INN OUTP OUTN VOCM CMSENSE IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B
++ EARLY EARLYB iv_amplifier                                                  $ OTA, CMFB, bias, offset trim, power-down
 
 XFEEDBACK OUTP OUTN INP INN AVSS iv_feedback                                $ R_f and C_f, crossed
 XSENSE OUTP OUTN CMSENSE AVSS iv_sense                                      $ output common-mode sense
@@ -25,6 +27,7 @@ XCSN OUTN CMSENSE cap_cmim w=18.2u l=18.2u                                   $ m
 
 * The amplifier is its own subcircuit for the same reason.
 .subckt iv_amplifier AVDD AVSS INP INN OUTP OUTN VOCM CMSENSE IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B
++ EARLY EARLYB
 
 * Bias reference
 * The IBIAS pin is the gate of every NMOS mirror. Fingers are 1 um wide, 0.4 uA each.
@@ -111,5 +114,21 @@ XMSWN4 INN OT4B trim_4 AVDD sg13_hv_pmos w=1u l=1u ng=1                    $ on 
 XMSWP4 INP OT4 trim_4 AVDD sg13_hv_pmos w=1u l=1u ng=1                     $ on when OT4 is low
 * Add one fixed step into INN so that code 0 gives equal currents.
 XMTRIMF INN trim_ref AVDD AVDD sg13_hv_pmos w=1u l=10u ng=1                $ 32 nA, balances code 0
+
+* Power-down
+* Every mirror is cut at its gate, and the first stage is held low so that the output devices
+* stay off. The outputs go to VOCM through transmission gates, so that the next stage sees no
+* step. The gates open with the converter's bias, since gates held until LATE released a
+* converter that had fought them for microseconds, and the step reached the quad's drains.
+XSBIASCUT IBIAS EARLY AVSS AVSS sg13_hv_nmos w=1u l=0.45u                  $ cuts every NMOS mirror
+XSPBIASCUT pbias EARLYB AVDD AVDD sg13_hv_pmos w=1u l=0.45u                $ cuts the folding sources and loads
+XSCMFBCUT cmfb_gate EARLYB AVDD AVDD sg13_hv_pmos w=1u l=0.45u             $ cuts the CMFB's share of the fold
+XSTRIMCUT trim_ref EARLYB AVDD AVDD sg13_hv_pmos w=1u l=0.45u              $ cuts the offset trim cells
+XSFIRSTP first_p EARLY AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u               $ holds XMOUTP off, small on a high-impedance node
+XSFIRSTN first_n EARLY AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u               $ matched to XSFIRSTP
+XSOUTPN OUTP EARLY VOCM AVSS sg13_hv_nmos w=2u l=0.45u                      $ output to VOCM, NMOS side
+XSOUTPP OUTP EARLYB VOCM AVDD sg13_hv_pmos w=4u l=0.45u                     $ output to VOCM, PMOS side
+XSOUTNN OUTN EARLY VOCM AVSS sg13_hv_nmos w=2u l=0.45u                      $ matched to XSOUTPN
+XSOUTNP OUTN EARLYB VOCM AVDD sg13_hv_pmos w=4u l=0.45u                     $ matched to XSOUTPP
 
 .ends iv_amplifier

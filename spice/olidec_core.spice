@@ -1,7 +1,7 @@
 * Olidec drawn core
 * The matched devices and the high-impedance nodes: step DAC array, ratio trim, quad with cascodes and return, commutator.
 
-.subckt olidec_core AVDD AVSS ISTEP IQUAD IRATIO TAIL RET SP SN HALF HALFB Q0 Q0B Q1 Q1B Q2 Q2B Q3 Q3B LEAD LEADB S SB
+.subckt olidec_core AVDD AVSS ISTEP IQUAD IRATIO TAIL RET EMITTER CN SP SN HALF HALFB Q0 Q0B Q1 Q1B Q2 Q2B Q3 Q3B LEAD LEADB S SB
 + RTP0 RTP0B RTP1 RTP1B RTP2 RTP2B RTP3 RTP3B RTP4 RTP4B RTN0 RTN0B RTN1 RTN1B RTN2 RTN2B RTN3 RTN3B RTN4 RTN4B RTN5 RTN5B
 
 * step DAC

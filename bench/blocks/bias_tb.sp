@@ -7,6 +7,8 @@
 * change that the 46 dB supply rejection rows allow at half full scale.
 * rout_*_mohm: output resistance at 3.0 V with the pin near the low and the high end of its
 * range, at least 100 MOhm, so that a pin swing of 0.5 V moves its current by under 0.05%.
+* pd_supply_na: the block's AVDD current in power-down, with IBIN no longer drawn, as the
+* chord source cuts it, at most 100 nA at tt.
 * bad_points: operating points whose outputs are not all within 20% of IBIN, 0. The other
 * figures are printed only when it is 0.
 
@@ -32,7 +34,13 @@ VREFSENSE reference_sense 0 0
 FBIN IBIN 0 VREFSENSE 1
 RBIN IBIN 0 1G
 
-XDUT AVDD 0 IBIN ISTEP IQUAD IOTA IRATIO bias
+* Power-down lines, awake
+* EARLYB follows AVDD, as a level shifter's output does.
+VEARLY EARLY 0 0
+EEARLYB EARLYB 0 AVDD 0 1
+VLATE LATE 0 0
+
+XDUT AVDD 0 IBIN ISTEP IQUAD IOTA IRATIO EARLY EARLYB LATE bias
 
 * Step DAC stand-in
 VAMPSTEP STEPLOAD ISTEP 0
@@ -73,6 +81,7 @@ let pin_low = vector(3)
 let pin_high = vector(3)
 let rout_low = vector(3)
 let rout_high = vector(3)
+let pd_supply = 0
 
 * Outputs at the corner's supply
 echo "bias_tb: outputs at the corner's supply"
@@ -156,6 +165,20 @@ foreach end 0 1
   end
 end
 
+* Power-down at the corner's supply
+echo "bias_tb: power-down"
+alter vavdd dc = vdd_corner
+alter vquadbase dc = 0
+alter votabase dc = 0
+alter vratiobase dc = 0
+alter fbin gain = 0
+alter vearly dc = vdd_corner
+alter eearlyb gain = 0
+alter vlate dc = vdd_corner
+op
+let pd_supply = -i(vavdd)
+destroy all
+
 * Figures
 print bad_points
 if bad_points = 0
@@ -180,11 +203,13 @@ if bad_points = 0
   let rout_ota_high_mohm = 1e-6*rout_high[1]
   let rout_ratio_low_mohm = 1e-6*rout_low[2]
   let rout_ratio_high_mohm = 1e-6*rout_high[2]
+  let pd_supply_na = 1e9*pd_supply
   print vdd_corner i_step_ua i_quad_ua i_ota_ua i_ratio_ua copy_error_max_pct
   print step_pct_per_v quad_pct_per_v ota_pct_per_v ratio_pct_per_v
   print v_quad_low rout_quad_low_mohm v_quad_high rout_quad_high_mohm
   print v_ota_low rout_ota_low_mohm v_ota_high rout_ota_high_mohm
   print v_ratio_low rout_ratio_low_mohm v_ratio_high rout_ratio_high_mohm
+  print pd_supply_na
 else
   echo "bias_tb: an output left its intended operating point, no figures"
 end

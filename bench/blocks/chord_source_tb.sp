@@ -23,6 +23,15 @@
 * supply_k1_ua, supply_k64_ua: the block's AVDD current, for the power budget. They differ by the
 * 126 uA that k = 64 sends to the tail and the return rather than to AVDD, and have no target of
 * their own.
+* half_unit_error_pct: the mu-law half-unit tail against half the unit, within 0.5%, as the ratios.
+* subtract_error_pct: the zero subtraction's sink against 33/64 of the half-unit tail, within
+* 1.5%, so that the two mu-law zero words lie within half a chord-0 step of each other.
+* subtract_return_error_pct: the return with the subtraction on, less the tail, against the sink,
+* within 1%, the common-mode current that is left at the drains.
+* pd_supply_na: the block's AVDD current in power-down, with IREF still flowing into its diode,
+* at most 100 nA at tt.
+* pd_tail_switch_kohm: resistance of the switch that joins the tail to the emitter node in
+* power-down, at most 20 kOhm, so that a microamp left at the cut moves the tail by 20 mV.
 * bad_points: operating points whose tail is not within 10% of k IREF/10, whose return is not within
 * 10% of the tail, or whose switch rail lies outside 1.0 to 2.0 V, 0. The other figures are
 * printed only when it is 0.
@@ -53,6 +62,12 @@ RREF AVDD IREF 1G
 * Tail held by a bench source used as an ammeter
 VTAIL TAIL 0 0.5
 
+* Emitter node and the subtraction's CN drain
+* In power-down the tail switch joins TAIL to EMITTER, so the bench moves the tail source
+* onto a resistor there.
+VEMITTER EMITTER 0 0.5
+VSUBTRACT SUBTRACT 0 1.65
+
 * Return and IBOUT held near AVDD - 1 V
 VRET AVDD RET 1.0
 VIBOUT AVDD IBOUT 1.0
@@ -62,6 +77,8 @@ VIBOUT AVDD IBOUT 1.0
 * to the rail. Each line here is a VCVS of gain 1 or 0 from the block's own rail. It follows
 * the rail at every corner and draws no current, as a shifter output draws none at DC, so the
 * rail keeps the load of the macro. One weight is selected at a time.
+EKH KH 0 SWITCH_RAIL 0 0
+EKBH KHB 0 SWITCH_RAIL 0 1
 EK1 K1 0 SWITCH_RAIL 0 1
 EKB1 K1B 0 SWITCH_RAIL 0 0
 EK2 K2 0 SWITCH_RAIL 0 0
@@ -76,6 +93,14 @@ EK32 K32 0 SWITCH_RAIL 0 0
 EKB32 K32B 0 SWITCH_RAIL 0 1
 EK64 K64 0 SWITCH_RAIL 0 0
 EKB64 K64B 0 SWITCH_RAIL 0 1
+ESUB SUB 0 SWITCH_RAIL 0 0
+ESUBB SUBB 0 SWITCH_RAIL 0 1
+
+* Power-down lines, awake
+VEARLY EARLY 0 0
+VEARLYB EARLYB 0 {vdd}
+VLATE LATE 0 0
+VLATEB LATEB 0 {vdd}
 
 * Gain trim lines at GT = 0
 * Their level shifters run from AVDD. GT4B high is the offset-binary zero.
@@ -90,8 +115,9 @@ VGT3B GT3B 0 {vdd}
 VGT4 GT4 0 0
 VGT4B GT4B 0 {vdd}
 
-XDUT AVDDBLOCK 0 IREF K1 K1B K2 K2B K4 K4B K8 K8B K16 K16B K32 K32B K64 K64B
-+ GT0 GT0B GT1 GT1B GT2 GT2B GT3 GT3B GT4 GT4B TAIL RET IBOUT SWITCH_RAIL chord_source
+XDUT AVDDBLOCK 0 IREF KH KHB K1 K1B K2 K2B K4 K4B K8 K8B K16 K16B K32 K32B K64 K64B SUB SUBB
++ GT0 GT0B GT1 GT1B GT2 GT2B GT3 GT3B GT4 GT4B TAIL RET SUBTRACT EMITTER IBOUT SWITCH_RAIL
++ EARLY EARLYB LATE LATEB chord_source
 
 .control
 set num_threads=1
@@ -118,6 +144,11 @@ let supply_k64 = 0
 let tail_trim_zero = 0
 let trim_error_m16 = 0
 let trim_error_p15 = 0
+let tail_half = 0
+let sink = 0
+let return_subtract = 0
+let pd_supply = 0
+let pd_tail = 0
 
 * Supply of the corner
 op
@@ -201,6 +232,44 @@ let trim_error_p15 = -i(vtail)/tail_trim_zero - (1 + 0.008*15)
 let bad_points = bad_points + (abs(trim_error_p15) gt 0.05)
 destroy all
 
+* Half unit and zero subtraction at GT = 0
+foreach b 0 1 2 3
+  alter vgt$b dc = 0
+  alter vgt{$b}b dc = vdd
+end
+alter ek1 gain = 0
+alter ekb1 gain = 1
+alter ekh gain = 1
+alter ekbh gain = 0
+echo "chord_source_tb: half unit"
+op
+let tail_half = -i(vtail)
+let bad_points = bad_points + (abs(tail_half/(unit/2) - 1) gt 0.1)
+destroy all
+alter esub gain = 1
+alter esubb gain = 0
+echo "chord_source_tb: half unit with the zero subtraction"
+op
+let sink = -i(vsubtract)
+let return_subtract = i(vret) + i(vtail)
+let bad_points = bad_points + (abs(sink/(tail_half*33/64) - 1) gt 0.1)
+destroy all
+
+* Power-down
+* The return pin goes to AVDD, where the block's own switch holds it, and the tail to AVSS,
+* so that the tail switch's current gives its resistance.
+alter vret dc = 0
+alter vearly dc = vdd
+alter vearlyb dc = 0
+alter vlate dc = vdd
+alter vlateb dc = 0
+alter vtail dc = 0
+echo "chord_source_tb: power-down"
+op
+let pd_supply = i(vampsupply)
+let pd_tail = v(emitter)/i(vtail)
+destroy all
+
 * Figures
 print bad_points
 if bad_points = 0
@@ -225,11 +294,17 @@ if bad_points = 0
   let gain_trim_error_p15_pct = 100*trim_error_p15
   let supply_k1_ua = 1e6*supply_k1
   let supply_k64_ua = 1e6*supply_k64
+  let half_unit_error_pct = 100*(tail_half/(unit/2) - 1)
+  let subtract_error_pct = 100*(sink/(tail_half*33/64) - 1)
+  let subtract_return_error_pct = 100*(return_subtract/sink - 1)
+  let pd_supply_na = 1e9*pd_supply
+  let pd_tail_switch_kohm = 1e-3*pd_tail
   print switch_rail_v unit_ua unit_error_pct
   print ratio_error_k2_pct ratio_error_k4_pct ratio_error_k8_pct ratio_error_k16_pct ratio_error_k32_pct ratio_error_k64_pct
   print return_error_max_pct tail_drop_k64_pct vds_margin_mirror_k64_v vds_margin_cascode_k64_v
   print steer_idle_v steer_selected_v steer_idle_above_tail_v steer_replica_v
   print gain_trim_error_m16_pct gain_trim_error_p15_pct supply_k1_ua supply_k64_ua
+  print half_unit_error_pct subtract_error_pct subtract_return_error_pct pd_supply_na pd_tail_switch_kohm
 else
   echo "chord_source_tb: an operating point left its intended state, no figures"
 end

@@ -61,7 +61,12 @@ VOT4B OT4B 0 {vdd}
 
 .include ../load.inc
 
-XDUT AVDD 0 INP INN OUTP OUTN VOCM IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B iv_converter
+* Power-down lines, awake
+VEARLY EARLY 0 0
+VEARLYB EARLYB 0 {vdd}
+
+XDUT AVDD 0 INP INN OUTP OUTN VOCM IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B EARLY EARLYB
++ iv_converter
 
 * Starting guess of the settled converter
 .include ../iv_nodeset.inc

@@ -1,6 +1,7 @@
 # Bench helpers
 
 source [file join [file dirname [file normalize [info script]]] .. .. scripts alaw.tcl]
+source [file join [file dirname [file normalize [info script]]] .. .. scripts mulaw.tcl]
 source [file join [file dirname [file normalize [info script]]] .. .. scripts trim.tcl]
 
 namespace eval bench {
@@ -24,37 +25,68 @@ proc bench::corner {} {
 # Give the lines that load the models, the cells and the level above them
 # The core is a listed cell, drawn and extracted, so it comes with the netlist. A bench that
 # probes inside the analog top gives its own copy of olidec_dac.
-proc bench::preamble {{top ""}} {
+proc bench::preamble {{top ""} {netlist ""}} {
     variable root
     if {$top eq ""} {
         set top [file join $root spice olidec_dac.spice]
     }
+    if {$netlist eq ""} {
+        set netlist [setting SIGNOFF_NETLIST]
+    }
     set lines {}
     lappend lines ".include \"[setting SIGNOFF_HEADER]\""
-    lappend lines ".include \"[setting SIGNOFF_NETLIST]\""
+    lappend lines ".include \"$netlist\""
     lappend lines ".include \"$top\""
     return [join $lines \n]
 }
 
-# Give the supply source, the fixture and the macro
+# Write a copy of the sign-off's netlist whose npn13G2 run without self-heating, and give its path
+# The kit's self-heating stalls a transient where an npn13G2 passes through zero current, as
+# the quad's pair does in power-down. The copy in the run folder sets selft=0 on every
+# instance and fails unless it finds the quad's 64.
+proc bench::without_self_heating {} {
+    set source [setting SIGNOFF_NETLIST]
+    set handle [open $source]
+    set text [read $handle]
+    close $handle
+    set count [regsub -all -line -nocase {^(x\S+(\s+\S+){4}\s+npn13g2)(?=\s|$)} $text {\1 selft=0} text]
+    if {$count != 64} {
+        error "bench: $count npn13G2 instances in $source, not the quad's 64"
+    }
+    set path [file join [setting SIGNOFF_DIR] netlist_without_self_heating.spice]
+    set handle [open $path w]
+    puts $handle $text
+    close $handle
+    puts "bench: wrote $path with self-heating off in $count npn13G2"
+    return $path
+}
+
+# Give the supply source, the power-down drive, the fixture and the macro
 # The header already holds the corner's parameters vdd and dvdd.
-proc bench::fixture {avdd dvdd {avdd_source ""}} {
+proc bench::fixture {avdd dvdd {avdd_source ""} {pd_source "dc 0"}} {
     variable root
     if {$avdd_source eq ""} {
         set avdd_source "dc $avdd"
     }
-    set text "VAVDD avdd_source 0 $avdd_source\n"
+    set text "VAVDD avdd_source 0 $avdd_source\nVPD pd_drive 0 $pd_source\n"
     append text ".include \"[file join $root bench fixture.inc]\"\n"
     return $text
 }
 
 # Give the decoded line levels of a word and trim codes, as a dict of line and 0 or 1
-# The trims are a dict of gain, offset and ratio codes, each zero where it is left out.
+# The trims are a dict of gain, offset and ratio codes, each zero where it is left out, and
+# of the law that decodes the word, alaw where it is left out.
 proc bench::lines {word {trims {}}} {
-    set trims [dict merge {gain 0 offset 0 ratio 0} $trims]
-    lassign [alaw::decode $word] sign chord step
-    set result [dict create SIGN $sign HALF 1 LEAD [expr {$chord > 0}]]
-    set weight [alaw::weight $chord]
+    set trims [dict merge {gain 0 offset 0 ratio 0 law alaw} $trims]
+    set law [dict get $trims law]
+    lassign [${law}::decode $word] sign chord step
+    set weight [${law}::weight $chord]
+    if {$law eq "mulaw"} {
+        set result [dict create SIGN $sign HALF 1 LEAD 1 SUB 1]
+    } else {
+        set result [dict create SIGN $sign HALF 1 LEAD [expr {$chord > 0}] SUB 0]
+    }
+    dict set result KH [expr {$weight == 0.5}]
     foreach k {1 2 4 8 16 32 64} {
         dict set result K$k [expr {$k == $weight}]
     }
@@ -232,12 +264,15 @@ proc bench::stepped_deck {name words avdd temp {trims {}} {probes {}} {after ""}
     }
 
     # Start the run from the control block alone, since ngspice -b would run a .tran line twice
-    append deck ".option method = gear\n"
-    append deck ".control\nset num_threads=1\noption temp=$temp\ntran 50n [format %.9g $stop] 0 100n uic\n"
+    # KLU gives the same readings as the default solver here and runs a tenth faster.
+    set probes [linsert $probes 0 vod {v(outp) - v(outn)}]
+    append deck ".option method = gear klu\n"
+    append deck ".control\nset num_threads=1\noption temp=$temp\n"
+    append deck [save_line [dict values $probes]]
+    append deck "tran 50n [format %.9g $stop] 0 100n uic\n"
 
     # Measure each word over the end of its slot
     # The probes are vectors, since ngspice allows only 99 par() expressions in a deck.
-    set probes [linsert $probes 0 vod {v(outp) - v(outn)}]
     foreach {probe expression} $probes {
         append deck "let $probe = $expression\n"
     }
@@ -336,13 +371,23 @@ proc bench::sweep {name words avdd temp {trims {}} {slot 1.2e-6}} {
 }
 
 # Sort words by their ideal level
-proc bench::by_level {words} {
-    return [lsort -command {apply {{a b} {expr {[alaw::units $a] - [alaw::units $b]}}}} $words]
+# The two zero words of mu-law share a level, so ties go by sign, negative first.
+proc bench::by_level {words {law alaw}} {
+    set compare [list apply {{law a b} {
+        set difference [expr {[${law}::units $a] - [${law}::units $b]}]
+        if {$difference == 0} {
+            return [expr {[lindex [${law}::decode $a] 0] - [lindex [${law}::decode $b] 0]}]
+        }
+        return [expr {$difference < 0 ? -1 : 1}]
+    }} $law]
+    return [lsort -command $compare $words]
 }
 
 # Give the register, its bridges and the clock, with PCM bits as PWL sources
 # Each word is presented at the start of its slot and taken on the rising edge half a clock later.
-proc bench::register {words slot_clocks start dvdd} {
+# The laws are one 0 (A-law) or 1 (mu-law) for each word, all A-law where left out. The law
+# pin changes with the word, since the register takes it with the word.
+proc bench::register {words slot_clocks start dvdd {laws {}}} {
     variable root
     set period 488.28125e-9
     set edge 200e-12
@@ -350,25 +395,38 @@ proc bench::register {words slot_clocks start dvdd} {
     if {![file exists $vvp]} {
         error "bench: $vvp is missing; run make first"
     }
+    if {$laws eq ""} {
+        set laws [lrepeat [llength $words] 0]
+    }
+    if {[llength $laws] != [llength $words]} {
+        error "bench: [llength $laws] laws for [llength $words] words"
+    }
     set text "* register clock and reset\n"
     append text "VCLK clk 0 pulse(0 $dvdd [expr {$start + $period / 2}] $edge $edge [expr {$period / 2 - $edge}] $period)\n"
     append text "VRST rst_n 0 pwl(0 $dvdd 10n $dvdd [expr {10e-9 + $edge}] 0 100n 0 [expr {100e-9 + $edge}] $dvdd)\n"
     append text "VLOAD load 0 dc $dvdd\n"
 
-    # Present each bit of each word for its slot
-    for {set bit 7} {$bit >= 0} {incr bit -1} {
+    # Present each bit of each word, and its law, for its slot
+    foreach {name bit} {pcm7 7 pcm6 6 pcm5 5 pcm4 4 pcm3 3 pcm2 2 pcm1 1 pcm0 0 law law} {
         set points [list 0 0]
         set time $start
         set level 0
-        foreach word $words {
-            set next [expr {(($word >> $bit) & 1) * $dvdd}]
+        foreach word $words law $laws {
+            if {$bit eq "law"} {
+                if {$law ni {0 1}} {
+                    error "bench: law '$law' is not 0 or 1"
+                }
+                set next [expr {$law * $dvdd}]
+            } else {
+                set next [expr {(($word >> $bit) & 1) * $dvdd}]
+            }
             if {$next != $level} {
                 lappend points $time $level [expr {$time + $edge}] $next
                 set level $next
             }
             set time [expr {$time + $slot_clocks * $period}]
         }
-        append text "VPCM$bit pcm$bit 0 pwl([join $points { }])\n"
+        append text "V[string toupper $name] $name 0 pwl([join $points { }])\n"
     }
 
     # Take the register and its bridges from the include that the plain decks use
@@ -391,31 +449,67 @@ proc bench::load_time {slot slot_clocks start} {
 # Collector, base and emitter nets of every npn13G2 position in the quad
 namespace eval bench {
     variable hbt_positions {
-        diode_d1 xdut.xcore.d1 xdut.xcore.d1 xdut.xcore.emitter
-        diode_d2 xdut.xcore.d2 xdut.xcore.d2 xdut.xcore.emitter
+        diode_d1 xdut.xcore.d1 xdut.xcore.d1 xdut.emitter
+        diode_d2 xdut.xcore.d2 xdut.xcore.d2 xdut.emitter
         pair_q3 xdut.xcore.collector_p xdut.xcore.d1 xdut.tail
         pair_q4 xdut.xcore.collector_n xdut.xcore.d2 xdut.tail
     }
 }
 
-# Give the measures of the largest VCE of each position over a window
+# Give the control lines that measure the largest VCE of each position over a window
+# The lines run after the transient, on vectors of the saved nets (bench::hbt_nets).
 proc bench::vce_measures {from to} {
     variable hbt_positions
     set text ""
     foreach {name collector base emitter} $hbt_positions {
-        append text ".meas tran vce_$name max par('v($collector) - v($emitter)') from = [format %.6g $from] to = [format %.6g $to]\n"
+        append text "let vce_${name}_wave = v($collector) - v($emitter)\n"
+        append text "meas tran vce_$name max vce_${name}_wave from = [format %.6g $from] to = [format %.6g $to]\n"
     }
     return $text
 }
 
-# Give the measures of the smallest VBE of each position over a window
+# Give the control lines that measure the smallest VBE of each position over a window
 proc bench::vbe_measures {from to} {
     variable hbt_positions
     set text ""
     foreach {name collector base emitter} $hbt_positions {
-        append text ".meas tran vbe_$name min par('v($base) - v($emitter)') from = [format %.6g $from] to = [format %.6g $to]\n"
+        append text "let vbe_${name}_wave = v($base) - v($emitter)\n"
+        append text "meas tran vbe_$name min vbe_${name}_wave from = [format %.6g $from] to = [format %.6g $to]\n"
     }
     return $text
+}
+
+# Give the nets of every npn13G2 position, as v() vectors to save
+proc bench::hbt_nets {} {
+    variable hbt_positions
+    set nets {}
+    foreach {name collector base emitter} $hbt_positions {
+        foreach net [list $collector $base $emitter] {
+            if {"v($net)" ni $nets} {
+                lappend nets "v($net)"
+            }
+        }
+    }
+    return $nets
+}
+
+# Give a save line for the v() and i() vectors that some expressions read
+# Saving only these keeps ngspice from storing every node at every time point, which took
+# a twentieth of a sweep's run time.
+proc bench::save_line {expressions} {
+    set vectors {}
+    foreach expression $expressions {
+        foreach vector [regexp -all -inline {[vi]\([^()]+\)} $expression] {
+            set vector [string tolower $vector]
+            if {$vector ni $vectors} {
+                lappend vectors $vector
+            }
+        }
+    }
+    if {[llength $vectors] == 0} {
+        error "bench: no vector to save in '$expressions'"
+    }
+    return "save [join $vectors { }]\n"
 }
 
 # Give the largest VCE of any position

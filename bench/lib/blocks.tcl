@@ -26,29 +26,54 @@ proc blocks::reference_lines {} {
     return "VBANDGAP bandgap 0 dc 1.2\nXRREF bandgap reference_sense 0 rppd w=1u l=466.8u b=0\nVREFSENSE reference_sense 0 dc 0\n"
 }
 
-# Measure the chord source's tail at every weight and at the gain trim's ends
-# Gives a dict of tail_k1 to tail_k64 in amperes and gain_step per code.
+# Give the lines of the power-down sequencing, awake, and LATE's too where asked
+proc blocks::awake_lines {avdd {late 1}} {
+    set text "VEARLY EARLY 0 dc 0\nVEARLYB EARLYB 0 dc $avdd\n"
+    if {$late} {
+        append text "VLATE LATE 0 dc 0\nVLATEB LATEB 0 dc $avdd\n"
+    }
+    return $text
+}
+
+# Give the chord source with its tail, return, emitter and subtraction pins held
+proc blocks::chord_lines {} {
+    set text "VTAIL TAIL 0 dc 0.5\nVRET AVDD RET dc 1.0\nVIBOUT AVDD IBOUT dc 1.0\n"
+    append text "VEMITTER EMITTER 0 dc 0.5\nVSUBTRACT SUBTRACT 0 dc 1.65\n"
+    append text "XCHORD AVDD 0 IREF KH KHB K1 K1B K2 K2B K4 K4B K8 K8B K16 K16B K32 K32B K64 K64B SUB SUBB\n"
+    append text "+ GT0 GT0B GT1 GT1B GT2 GT2B GT3 GT3B GT4 GT4B TAIL RET SUBTRACT EMITTER IBOUT SWITCH_RAIL\n"
+    append text "+ EARLY EARLYB LATE LATEB chord_source\n"
+    return $text
+}
+
+# Measure the chord source's tail at every weight, the gain trim's ends and the subtraction
+# Gives a dict of tail_kh and tail_k1 to tail_k64 in amperes, subtract, the sink of the
+# mu-law zero subtraction in amperes, and gain_step per code.
 proc blocks::chord_parameters {corner} {
     set avdd [dict get $corner avdd]
+    set weights {h 1 2 4 8 16 32 64}
     set deck "* Olidec model, chord source\n[bench::preamble]\nVAVDD AVDD 0 dc $avdd\n[reference_lines]"
     append deck "FREF AVDD IREF VREFSENSE 1\nRREF AVDD IREF 1G\n"
-    append deck "VTAIL TAIL 0 dc 0.5\nVRET AVDD RET dc 1.0\nVIBOUT AVDD IBOUT dc 1.0\n"
-    foreach k {1 2 4 8 16 32 64} {
-        append deck "EK$k K$k 0 SWITCH_RAIL 0 [expr {$k == 1}]\nEKB$k K${k}B 0 SWITCH_RAIL 0 [expr {$k != 1}]\n"
+    foreach k $weights {
+        append deck "EK$k K[string toupper $k] 0 SWITCH_RAIL 0 [expr {$k eq "1"}]\n"
+        append deck "EKB$k K[string toupper $k]B 0 SWITCH_RAIL 0 [expr {$k ne "1"}]\n"
     }
+    append deck "ESUB SUB 0 SWITCH_RAIL 0 0\nESUBB SUBB 0 SWITCH_RAIL 0 1\n"
     append deck [trim_sources GT 5 0 $avdd]
-    append deck "XCHORD AVDD 0 IREF K1 K1B K2 K2B K4 K4B K8 K8B K16 K16B K32 K32B K64 K64B\n"
-    append deck "+ GT0 GT0B GT1 GT1B GT2 GT2B GT3 GT3B GT4 GT4B TAIL RET IBOUT SWITCH_RAIL chord_source\n"
+    append deck [awake_lines $avdd]
+    append deck [chord_lines]
     append deck ".control\nset num_threads=1\noption temp=[dict get $corner temp]\n"
 
-    # Step through the weights at GT = 0, then the trim's ends at k = 64
-    set names {}
-    foreach k {1 2 4 8 16 32 64} {
-        foreach j {1 2 4 8 16 32 64} {
-            append deck "alter ek$j gain = [expr {$j == $k}]\nalter ekb$j gain = [expr {$j != $k}]\n"
+    # Step through the weights at GT = 0, then the subtraction, which no weight moves
+    foreach k $weights {
+        foreach j $weights {
+            append deck "alter ek$j gain = [expr {$j eq $k}]\nalter ekb$j gain = [expr {$j ne $k}]\n"
         }
         append deck "op\nlet tail_k$k = -i(vtail)\nprint tail_k$k\ndestroy all\n"
     }
+    append deck "alter esub gain = 1\nalter esubb gain = 0\nop\nlet subtract = -i(vsubtract)\nprint subtract\ndestroy all\n"
+    append deck "alter esub gain = 0\nalter esubb gain = 1\nalter ekh gain = 0\nalter ekbh gain = 1\nalter ek64 gain = 1\nalter ekb64 gain = 0\n"
+
+    # Then the trim's ends at k = 64
     foreach code {15 -16} name {tail_trim_high tail_trim_low} {
         set value [expr {$code & 31}]
         for {set bit 0} {$bit < 5} {incr bit} {
@@ -61,14 +86,40 @@ proc blocks::chord_parameters {corner} {
     set values [bench::values [bench::run model_chord $deck 10]]
 
     set result {}
-    foreach k {1 2 4 8 16 32 64} {
+    foreach k $weights {
         dict set result tail_k$k [bench::value $values tail_k$k]
     }
+    dict set result subtract [bench::value $values subtract]
     set zero [dict get $result tail_k64]
     set points [list -16 [expr {[bench::value $values tail_trim_low] / $zero - 1}] 0 0.0 \
         15 [expr {[bench::value $values tail_trim_high] / $zero - 1}]]
     dict set result gain_step [lindex [model_fit::line $points] 0]
     return $result
+}
+
+# Measure the chord source's wake-up after power-down
+# The power-down sequencing drives the chord source from a PD step. Gives wake_delay, the time
+# from PD falling until the k = 64 tail stays within 0.5% of its settled current.
+proc blocks::wake_parameters {corner} {
+    set avdd [dict get $corner avdd]
+    set dvdd [bench::setting SIGNOFF_DVDD]
+    set deck "* Olidec model, chord source wake-up\n[bench::preamble]\nVAVDD AVDD 0 dc $avdd\nVDVDD DVDD 0 dc $dvdd\n[reference_lines]"
+    append deck "FREF AVDD IREF VREFSENSE 1\nRREF AVDD IREF 1G\n"
+    foreach k {H 1 2 4 8 16 32} {
+        append deck "EK$k K$k 0 SWITCH_RAIL 0 0\nEKB$k K${k}B 0 SWITCH_RAIL 0 1\n"
+    }
+    append deck "EK64 K64 0 SWITCH_RAIL 0 1\nEKB64 K64B 0 SWITCH_RAIL 0 0\nESUB SUB 0 SWITCH_RAIL 0 0\nESUBB SUBB 0 SWITCH_RAIL 0 1\n"
+    append deck [trim_sources GT 5 0 $avdd]
+    append deck "VPD pd_drive 0 pwl(0 $dvdd 10u $dvdd 10.0002u 0)\nRPD pd_drive PD 2k\n"
+    append deck "XSHIFT DVDD AVDD 0 PD PD_H PD_L level_shifter\n"
+    append deck "XPOWER AVDD 0 PD_H PD_L EARLY EARLYB LATE LATEB power_control\n"
+    append deck [chord_lines]
+    append deck ".option method=gear\n.control\nset num_threads=1\noption temp=[dict get $corner temp]\n"
+    append deck "save i(vtail)\ntran 20n 40u 0 50n uic\nlet tail = -i(vtail)\n"
+    append deck "meas tran settled avg tail from=38u to=40u\nlet band = abs(tail/settled - 1)\n"
+    append deck "meas tran leave when band=0.005 fall=last from=10u to=40u\nlet wake_delay = leave - 10u\nprint wake_delay\n.endc\n.end\n"
+    set values [bench::values [bench::run model_wake $deck 10]]
+    return [dict create wake_delay [bench::value $values wake_delay]]
 }
 
 # Measure the core's modulation index at k = 64 and three step codes
@@ -98,7 +149,8 @@ proc blocks::converter_parameters {corner} {
         append deck [trim_sources OT 5 $code $avdd]
         append deck ".include \"[file join $bench::root bench summing_load.inc]\"\n.include \"[file join $bench::root bench load.inc]\"\n"
         append deck ".include \"[file join $bench::root bench iv_nodeset.inc]\"\n"
-        append deck "XDUT AVDD 0 INP INN OUTP OUTN VOCM IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B iv_converter\n"
+        append deck [awake_lines $avdd 0]
+        append deck "XDUT AVDD 0 INP INN OUTP OUTN VOCM IBIAS OT0 OT0B OT1 OT1B OT2 OT2B OT3 OT3B OT4 OT4B EARLY EARLYB\n+ iv_converter\n"
         if {$code == 0} {
             # The signal steps from zero to +63 uA differential at 2 us and reverses at 7 us.
             append deck "VSHAPE shape 0 pwl(0 0 2u 0 2.01u 1 7u 1 7.01u -1)\n"
@@ -166,6 +218,7 @@ proc blocks::parameters {corner} {
     set parameters [chord_parameters $corner]
     set parameters [dict merge $parameters [core_parameters $corner]]
     set parameters [dict merge $parameters [converter_parameters $corner]]
+    set parameters [dict merge $parameters [wake_parameters $corner]]
     dict set parameters area_ratio 1.0
     dict set parameters ratio_unit [expr {1.0 / 192}]
     dict set parameters common_mode 1.65

@@ -1,15 +1,16 @@
 # Olidec
 
-Olidec is an A-law decoding DAC hard macro for the receive path of a voice-band PCM codec on IHP SG13G2. It takes an 8-bit A-law word and gives a fully differential output of 1.0 V peak full scale, from a 3.0 to 3.6 V analog supply that it shares with the codec's DSP. Gain, offset and the multiplier's area ratio are trimmed once at test through two 5-bit pins and one 6-bit pin.
+Olidec is an A-law decoding DAC hard macro for the receive path of a voice-band PCM codec on IHP SG13G2. It takes an 8-bit A-law word and gives a fully differential output of 1.0 V peak full scale, from a 3.0 to 3.6 V analog supply that it shares with the codec's DSP. Gain, offset and the multiplier's area ratio are trimmed once at test through two 5-bit pins and one 6-bit pin. With its static pin LAW high it decodes ITU-T G.711 mu-law with the same trim, and its static pin PD powers the analog chain down to a few nanoamperes.
 
-The decoder multiplies two currents. A step DAC sets the position inside a chord as a modulation index x = n/64, a chord source sets the chord's weight as a binary-weighted tail current k u, and a Gilbert gain cell of npn13G2 devices forms their product k u x. One 6-bit step DAC therefore serves every chord, and the companding law lives in current ratios rather than in a large resistor array. A ratio trim between the step DAC and the quad's diodes cancels the quad's area mismatch. A commutator applies the sign and a two-stage fully differential I/V converter makes the voltage. A real-number SystemVerilog model (model/olidec_model.sv, doc/notes/model.md) serves the codec's simulations, and doc/datasheet.md is the macro's datasheet.
+The decoder multiplies two currents. A step DAC sets the position inside a chord as a modulation index x = n/64, a chord source sets the chord's weight as a binary-weighted tail current k u, and a Gilbert gain cell of npn13G2 devices forms their product k u x. One 6-bit step DAC therefore serves every chord, and the companding law lives in current ratios rather than in a large resistor array. A ratio trim between the step DAC and the quad's diodes cancels the quad's area mismatch. A commutator applies the sign and a two-stage fully differential I/V converter makes the voltage. For mu-law the chord source adds a half-unit tail for chord 0 and subtracts 16.5 units ahead of the commutator (doc/notes/mulaw.md). Power-down cuts every mirror at its gate in two steps, so that on waking the step DAC is up before the quad's cascodes and the chord current (doc/notes/power_down.md). A real-number SystemVerilog model (model/olidec_model.sv, doc/notes/model.md) serves the codec's simulations, and doc/datasheet.md is the macro's datasheet.
 
 ```
  PCM[7:0] ─► olidec_reg ─► level shifters ─┬─► step DAC ─► ratio trim ──(64±n) h──► Gilbert quad ─► commutator ─► I/V converter ─► OUTP/OUTN
- CLK LOAD     (even-bit                    │                          ▲   │ return     ▲ sign        ▲ offset trim
- RST_N         inversion,                  └─► chord source ── k u ───┘   └────────────┘             │ R_f = 15.625 kOhm
-               decode)                         ▲ gain trim                                           VOCM
+ CLK LOAD     (A-law or                    │                          ▲   │ return     ▲ sign        ▲ offset trim
+ RST_N LAW     mu-law                      └─► chord source ── k u ───┘   └────────────┘             │ R_f = 15.625 kOhm
+               decode)                         ▲ gain trim   └─ mu-law subtraction ─┘                VOCM
  IREF ───────────────────────────────────────► chord source ─► bias ─► step DAC, quad cascodes, I/V converter
+ PD ─► level shifter ─► power control ─► EARLY and LATE cuts in every block
 ```
 
 ## Results
@@ -53,15 +54,17 @@ The drawn core (doc/notes/layout.md) passes the kit's DRC with no error and matc
 |---|---|---|---|
 | AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply |
 | DVDD | supply | 1.2 V ±10% | logic supply of the register and the level-shifter inputs |
-| CLK, RST_N, LOAD | input | DVDD logic | register clock, asynchronous reset (to the smallest positive level, word 0xD5), load strobe |
-| PCM[7:0] | input | DVDD logic | A-law word as transmitted, taken on the rising CLK edge while LOAD is high |
+| CLK, RST_N, LOAD | input | DVDD logic | register clock, asynchronous reset (to +1 unit, A-law word 0xD5 or mu-law word 0xFE), load strobe |
+| PCM[7:0] | input | DVDD logic | A-law or mu-law word as transmitted, taken on the rising CLK edge while LOAD is high |
+| LAW | input | DVDD logic, static | 0 for A-law, 1 for mu-law, taken with the word |
+| PD | input | DVDD logic, static | power-down while high, not registered |
 | GT[4:0], OT[4:0] | input | DVDD logic, static | gain trim (1 + 0.008 GT) and offset trim (OT mV), two's complement |
 | RT[5:0] | input | DVDD logic, static | ratio trim, two's complement: RT/192 of D1's current (RT >= 0) or -RT/192 of D2's (RT < 0) goes to the quad's emitter node |
 | IREF | input | 10 uA into the pin | reference, a bandgap voltage across an rppd, from a source of at least 1 GOhm to AVDD |
 | VOCM | input | 1.65 V | output common-mode reference |
 | OUTP, OUTN | output | VOCM ± 0.5 V | differential output, for a load of 2 pF per pin |
 
-The analog top `olidec_dac` (spice/olidec_dac.spice) takes the register's decoded lines (SIGN, K1 to K64, Q0 to Q3, LEAD, HALF, GT0 to GT4, OT0 to OT4, RTP0 to RTP4, RTN0 to RTN5). The register is rtl/olidec_reg.sv. It passes RT on as RTP = RT for RT >= 0 and RTN = -RT for RT < 0.
+The analog top `olidec_dac` (spice/olidec_dac.spice) takes PD and the register's decoded lines (SIGN, KH, K1 to K64, SUB, Q0 to Q3, LEAD, HALF, GT0 to GT4, OT0 to OT4, RTP0 to RTP4, RTN0 to RTN5). The register is rtl/olidec_reg.sv. It passes RT on as RTP = RT for RT >= 0 and RTN = -RT for RT < 0. KH selects mu-law chord 0's half-unit tail and SUB the mu-law subtraction (doc/notes/logic.md).
 
 ## Trim
 
@@ -73,7 +76,7 @@ Run the trim at 27 C and 3.3 V with all three trim codes at zero. Read the outpu
 | 2 | `trim::ratio_correct` | moves the four readings of chord 0 step 0 and chord 7 step 15 by the computed effect of that RT |
 | 3 | `trim::solve` | fits the corrected readings to a gain and an offset by least squares and returns GT and OT |
 
-Each procedure stops with an error instead of returning a code when a reading is missing, read twice or not a number, when a difference of the two signs or the gain is not positive (output leads or polarities swapped), when a code falls outside its range (-32 to +31 for RT, -16 to +15 for GT and OT), or when a reading lies more than 2 mV off the gain and offset fit. Set the three codes and keep them over supply and temperature.
+Each procedure stops with an error instead of returning a code when a reading is missing, read twice or not a number, when a difference of the two signs or the gain is not positive (output leads or polarities swapped), when a code falls outside its range (-32 to +31 for RT, -16 to +15 for GT and OT), or when a reading lies more than 2 mV off the gain and offset fit. Set the three codes and keep them over supply and temperature, in either law. The trim is solved in A-law, and mu-law needs no reading of its own.
 
 ## Building and testing
 
@@ -81,13 +84,13 @@ You need the tools of this machine's image: ngspice 45 with its XSPICE code mode
 
 | Command | What it does |
 |---|---|
-| `make` | draws and extracts the core, then simulates the chain's short sequence of 16 words through the register at the typical corner, in a few minutes, and prints each word's level against its companded ideal |
+| `make` | draws and extracts the core, then simulates the chain's short sequences of 16 A-law and 16 mu-law words through the register at the typical corner, in a few minutes, and prints each word's level against its companded ideal |
 | `make layout` | draws the core with Magic into build/layout/olidec_core.gds |
 | `make model` | compiles the register and the real-number model with their driver in Icarus |
-| `make extracted` | extracts the drawn core and merges its parallel units into build/extracted/olidec_core_merged.spice, the netlist that every bench simulates |
+| `make extracted` | extracts the drawn core and merges its parallel units into build/extracted/olidec_core_merged.spice, the netlist that every bench simulates, and fails unless the quad's 64 npn13G2 stand separately |
 | `make level_sweep` | sweeps the model from +3 to -55 dBm0 with the last sign-off run's parameters and writes gain tracking and S/D against their limits to doc/notes/level_sweep.md, in about 17 minutes |
 | `make datasheet` | draws the datasheet's plots from the last whole sign-off run |
-| `make unit` | runs the Tcl unit tests of the A-law levels, the measurements, the three trim solvers, the bench helpers, the register, a stopped bench, the extraction's merge, the own layout rule check, the model, its parameter fits, the SNDR measure and the logic and flow readers; a failing case listed in tests/known_misses.txt prints and does not fail |
+| `make unit` | runs the Tcl unit tests of the A-law and mu-law levels, the measurements, the three trim solvers, the bench helpers, the register, a stopped bench, the extraction's merge, the own layout rule check, the model, its parameter fits, the SNDR measure and the logic and flow readers; a failing case listed in tests/known_misses.txt prints and does not fail |
 | `make test` | runs the unit tests, then `signoff run -j N` on every configuration in signoff/, with N the machine's core count: olidec.toml for the macro's rows and olidec_core.toml for the drawn core's DRC, LVS and own rows |
 
 `.ci/run` installs what the project uses and calls `make test`.
@@ -103,7 +106,7 @@ You need the tools of this machine's image: ngspice 45 with its XSPICE code mode
 | tb/ | the register's unit bench, the self-checking logic bench and the reset test |
 | flow/ | the stock OpenROAD flow's configuration, constraints and driver for the register |
 | bench/ | ngspice decks and Tcl benches, and bench/blocks/ for the block benches |
-| scripts/ | A-law levels, endpoint and DNL measurement, trim procedure, the model's runs and parameter fits, the SNDR measure, the extraction's merge of parallel units, the layout picture |
+| scripts/ | A-law and mu-law levels, endpoint and DNL measurement of either law, trim procedure, the model's runs and parameter fits, the SNDR measure, the extraction's merge of parallel units, the layout picture |
 | signoff/ | configuration, the copied limits file, the open items |
 | tests/ | unit tests, cases/ with their own inputs, and faults/ with the planted faults |
-| doc/ | the datasheet, the design review table, the plots, and design notes in doc/notes/ (each block's failures, the drawn core, the model, the logic and its flow, the crossings, the sign-off run time) |
+| doc/ | the datasheet, the design review table, the plots, and design notes in doc/notes/ (each block's failures, the drawn core, mu-law, power-down, the model, the logic and its flow, the crossings, the sign-off run time) |

@@ -1,6 +1,6 @@
 # Olidec datasheet
 
-Olidec is an A-law decoding DAC hard macro for the receive path of a voice-band PCM codec on IHP SG13G2. You give it an 8-bit A-law word as transmitted, and it gives a fully differential voltage of 1.0 V peak full scale on OUTP and OUTN. It runs from a 3.0 to 3.6 V analog supply that it can share with your DSP, and you trim its gain, offset and the multiplier's area ratio once at test through three static trim buses.
+Olidec is an A-law decoding DAC hard macro for the receive path of a voice-band PCM codec on IHP SG13G2. You give it an 8-bit A-law word as transmitted, and it gives a fully differential voltage of 1.0 V peak full scale on OUTP and OUTN. It runs from a 3.0 to 3.6 V analog supply that it can share with your DSP, and you trim its gain, offset and the multiplier's area ratio once at test through three static trim buses. With LAW high it decodes ITU-T G.711 mu-law words instead, with the same trim, and with PD high it powers its analog chain down.
 
 The decoder multiplies two currents. A 6-bit step DAC sets the position inside a chord as a modulation index x = n/64, a chord source sets the chord's weight as a binary-weighted tail current k u, and a Gilbert gain cell of npn13G2 devices forms their product k u x. The companding law therefore lives in current ratios. A ratio trim between the step DAC and the quad's diodes cancels the quad's area mismatch, a commutator applies the sign, and a two-stage fully differential I/V converter with R_f = 15.625 kOhm makes the voltage.
 
@@ -8,13 +8,14 @@ The decoder multiplies two currents. A 6-bit step DAC sets the position inside a
 
 ```
  PCM[7:0] ─► olidec_reg ─► level shifters ─┬─► step DAC ─► ratio trim ──(64±n) h──► Gilbert quad ─► commutator ─► I/V converter ─► OUTP/OUTN
- CLK LOAD     (even-bit                    │                          ▲   │ return     ▲ sign        ▲ offset trim
- RST_N         inversion,                  └─► chord source ── k u ───┘   └────────────┘             │ R_f = 15.625 kOhm
-               decode)                         ▲ gain trim                                           VOCM
+ CLK LOAD     (A-law or                    │                          ▲   │ return     ▲ sign        ▲ offset trim
+ RST_N LAW     mu-law                      └─► chord source ── k u ───┘   └────────────┘             │ R_f = 15.625 kOhm
+               decode)                         ▲ gain trim   └─ mu-law subtraction ─┘                VOCM
  IREF ───────────────────────────────────────► chord source ─► bias ─► step DAC, quad cascodes, I/V converter
+ PD ─► level shifter ─► power control ─► EARLY and LATE cuts in every block
 ```
 
-The step DAC, the ratio trim, the quad with its cascodes and return, and the commutator form the drawn core below. The register, the level shifters, the chord source, the bias and the I/V converter stand beside it.
+The step DAC, the ratio trim, the quad with its cascodes and return, and the commutator form the drawn core below. The register, the level shifters, the chord source, the bias, the power control and the I/V converter stand beside it.
 
 ![Core layout](olidec_core_layout.png)
 
@@ -25,9 +26,11 @@ The step DAC, the ratio trim, the quad with its cascodes and return, and the com
 | AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply |
 | DVDD | supply | 1.2 V ±10% | logic supply of the register and the level-shifter inputs |
 | CLK | input | DVDD logic | register clock |
-| RST_N | input | DVDD logic | asynchronous reset, to word 0xD5, the smallest positive level |
+| RST_N | input | DVDD logic | asynchronous reset, to +1 unit (A-law word 0xD5, mu-law word 0xFE) |
 | LOAD | input | DVDD logic | load strobe |
-| PCM[7:0] | input | DVDD logic | A-law word as transmitted, taken on the rising CLK edge while LOAD is high |
+| PCM[7:0] | input | DVDD logic | A-law or mu-law word as transmitted, taken on the rising CLK edge while LOAD is high |
+| LAW | input | DVDD logic, static | 0 for A-law, 1 for mu-law, taken with the word |
+| PD | input | DVDD logic, static | power-down while high, acting at once and not through the register |
 | GT[4:0] | input | DVDD logic, static | gain trim, two's complement, gain 1 + 0.008 GT |
 | OT[4:0] | input | DVDD logic, static | offset trim, two's complement, OT mV |
 | RT[5:0] | input | DVDD logic, static | ratio trim, two's complement, RT/192 of D1's current (RT >= 0) or -RT/192 of D2's (RT < 0) into the quad's emitter node |
@@ -60,6 +63,15 @@ The register undoes the even-bit inversion of the line (an exclusive or with 0x5
 
 The level is positive when the decoded sign bit is 1. The smallest levels are ±1 unit (words 0xD5 and 0x55), and full scale is ±4032 units (words 0xAA and 0x2A). A new word settles within the settle rows' time after the CLK edge that takes it.
 
+With LAW high the register takes the word as mu-law. The sign is PCM[7] (1 is positive), and the other seven bits are inverted before they split into the chord c and the step s. Mu-law uses the same unit of 1/4096 V, so its levels are half of the decoder outputs of G.711.
+
+| Chord | Mu-law level in units |
+|---|---|
+| 0 | s |
+| 1 to 7 | (2s + 33) 2^(c-1) - 16.5 |
+
+Words 0xFF and 0x7F both give zero, and full scale is ±4015.5 units (words 0x80 and 0x00). LAW is taken with each word, so you can change the law between words.
+
 ## Trim
 
 Run the trim at 27 C and 3.3 V with all three trim codes at zero. Read the differential output at six words, chord 0 step 0, chord 7 step 0 and chord 7 step 15 in both signs.
@@ -82,6 +94,10 @@ Then call the procedures of scripts/trim.tcl in this order, with the readings as
 | 3 | `trim::solve` | fits the corrected readings to a gain and an offset by least squares and returns GT and OT |
 
 Each procedure stops with an error instead of returning a code when a reading is missing, read twice or not a number, when a difference of the two signs or the gain is not positive (output leads or polarities swapped), when a code falls outside its range (-32 to +31 for RT, -16 to +15 for GT and OT), or when a reading lies more than 2 mV off the gain and offset fit. Set the three codes and keep them over supply and temperature.
+
+## Power-down
+
+While PD is high, every mirror of the chain is cut and the outputs sit at VOCM, so the next stage sees no step. The register keeps its word and trim codes while DVDD stays on, and you may stop CLK. IREF still flows into the macro's input diode, so turn your reference off with the same signal. The macro's own AVDD current in power-down, without the IREF pin, and its wake-up time stand in the results table. After PD falls, the output comes back to the held word's level within the wake-up time, and a word loaded meanwhile takes effect as usual.
 
 ## Results
 

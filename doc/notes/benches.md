@@ -14,3 +14,9 @@ At fast_hot the supply rejection bench's operating point does not hold to the no
 
 ## Operating points of the whole chain at fast_hot
 From a power-up transient's node voltages the whole chain's operating point converges at once at tt and slow_cold, and at fast_hot it does not: Newton's iteration from that nodeset, or even from the exact operating point written back as a nodeset, cycles until ngspice gives up, and its gmin stepping fails before source stepping completes. More iterations (itl1 of 2000), a larger gmin, rshunt, looser tolerances and self-heating off were tried on the stability bench's deck at fast_hot, and none converged directly. The stability and supply rejection benches therefore skip gmin stepping (option gminsteps=0), so that source stepping follows a failed iteration at once, in 20 s an operating point against 42 s with gmin stepping tried first. ngspice runs one operating point before each of the stability bench's four AC analyses. Each bench checks that the stepped operating point's output lies within 1 mV of the powered-up level, and the transient fallback fails a bench.
+
+## A probe of a node that no longer exists
+When EMITTER and CN became ports of the core, the benches still probed v(xdut.xcore.emitter). ngspice took the name in a `.meas` expression as a new node, connected to nothing, and the chain bench stopped at its first time point with a singular matrix at that node. Every probe of the two nets now names the analog top's net, xdut.emitter and xdut.cn. A probe of a net inside a drawn cell must name a net that the extraction keeps, and a port of the core is named by its net in the level above.
+
+## Self-heating in the power-down bench
+The power-down bench alone runs the quad's npn13G2 with selft=0, through a copy of the sign-off's netlist that bench::without_self_heating writes in the run folder and that must hold the quad's 64 instances. With self-heating on, the transient stalled with a timestep too small in the pair as PD fell and as LATE fell, at reltol 1e-4 and with a fifth of the largest step too, and at fast_hot also with 4 ns. The pair passes through zero current there, where the kit's self-heating is known to stall. The devices dissipate nothing in power-down and under 4 uA at about 1 V after it. Every other bench keeps self-heating on.

@@ -30,3 +30,6 @@ The 1 uA unit grew from w=10u l=2u to w=10u l=10u, which brings its current spre
 
 ## Gain trim cells
 After the ratio trim, two of 20 mismatch samples at tt still missed the stretch limit of 1% plus 1 mV, 0.8 to 0.9% low at chord 7 step 15, the endpoint that sets the gain, after GT = -1 and GT = -4. The gain trim is offset binary, so code 0 to -1 swaps the 16-step cell for the other four, and those cells were w=0.8u l=2u a step, about 11% sigma of a step each, while the solver takes every step as exactly 0.8%. The reference mirror, the fixed part and the trim cells are now 6 um long at the same W/L. In `signoff sim signoff/olidec.toml trim --corner tt` on the schematic every one of the 20 samples then keeps all 32 trimmed endpoints within 1% plus 1 mV, the worst endpoint falls from 0.81 to 0.70 of the limit, and the untrimmed gain's spread from 1.7% to 0.95% sigma.
+
+## Mu-law branches and power-down
+The block also holds the half units and the zero subtraction of mu-law (doc/notes/mulaw.md) and the switches that cut it in power-down, with the switch that holds the quad's tail at the emitter node (doc/notes/power_down.md). The copies of the input reference now take their cascode gates from IREF through pass switches, so that power-down cuts them while IREF still flows into its diode. The block bench prints the half unit's and the subtraction's errors, the block's power-down current and the tail switch's resistance, and doc/notes/crossings.md gives them at the crossings.

@@ -19,6 +19,7 @@ Each block of Olidec has a deck of its own in bench/blocks/, run as a bench of s
 | I/V converter | iv_settle_block | bench/blocks/iv_settle_tb.sp |
 | level shifter | level_shifter_block | bench/blocks/level_shifter_tb.sp |
 | Gilbert quad | quad_block | bench/blocks/quad_tb.sp |
+| power control | power_control_block | bench/blocks/power_control_tb.sp |
 | step DAC | step_dac_block | bench/blocks/step_dac_tb.sp |
 
 For the last two runs you copy the deck, set its four .lib lines to the sections of the table (mos_ss or mos_ff, res_, cap_ and hbt_ with bcs or wcs), set its .param line to the table's vdd and dvdd, add a .temp line and point its .include lines at the project's files. You run the copy in a folder that holds a copy of the kit's .spiceinit, with PDK_ROOT=/opt/pdk and PDK=ihp-sg13g2. Those runs take ngspice's reltol of 1e-3 where the deck sets none, and the signoff runs take the configuration's 5e-4.
@@ -51,7 +52,19 @@ A figure in bold misses its target.
 | idle steer node above the 0.5 V tail, V | at most 0.15 | **0.198** | **0.214** | **0.196** | **0.232** |
 | largest gain trim error, % | within 0.2 | 0.152 | 0.0722 | 0.168 | 0.0407 |
 
-These chord source runs came before its reference mirror and gain trim cells grew from 2 um to 6 um long. Run again with the longer cells, slow and cold gives 0.308% for the unit and 0.149% for the largest gain trim error, and fast and hot at 3.0 V gives 0.418% and 0.107%. The other figures of the table moved by less than 1 mV or 0.001%.
+The chord source's mu-law branches and power-down switches came later, and the four runs were repeated for their figures on the block as it stands.
+
+| Figure | Target | slow and cold | fast and hot at 3.0 V | ss, bcs passives | ff, wcs passives |
+|---|---|---|---|---|---|
+| half unit against half the unit, % | within 0.5 | -3.6e-5 | -2.7e-6 | -4.4e-5 | 6.3e-6 |
+| subtraction against 33/64 of the half unit, % | within 1.5 | 0.011 | -0.254 | 0.160 | -0.347 |
+| return less tail against the subtraction, % | within 1 | 0.0152 | 0.0156 | 0.0159 | 0.0260 |
+| AVDD current in power-down, nA | at most 100 | 2.1e-4 | 2.29 | 2.1e-4 | 3.50 |
+| tail switch in power-down, kOhm | at most 20 | 1.83 | 2.11 | 1.83 | 1.81 |
+
+The bias block's power-down current, with its pin loads, is 3.0 nA in both slow runs, 4.57 nA fast and hot at 3.0 V and 7.14 nA with ff transistors and wcs passives, against 100 nA.
+
+The first chord source runs came before its reference mirror and gain trim cells grew from 2 um to 6 um long. Run again with the longer cells, slow and cold gives 0.308% for the unit and 0.149% for the largest gain trim error, and fast and hot at 3.0 V gives 0.418% and 0.107%. The other figures of the table moved by less than 1 mV or 0.001%.
 
 ### Commutator
 
@@ -69,6 +82,8 @@ These chord source runs came before its reference mirror and gain trim cells gre
 | longest settling to 5 mV, us | at most 2.5 | 1.12 | 0.765 | 0.752 | 1.14 |
 | summing node excursion, mV | at most 100 | 94.6 | **102** | **103** | 90.1 |
 | settled output at +63 uA, V | 0.984 within 5% | 0.984 | 0.984 | 0.985 | 0.984 |
+
+The converter's power-down switches came later, and a repeat of its four runs on the converter as it stands moved no figure of this table by more than 0.4 mV or 0.01 us.
 
 ### Level shifter
 
@@ -92,6 +107,10 @@ The chord source's rail stays inside 1.3 to 1.65 V in these runs, so the two shi
 | smallest return VDS above VDSAT, V | at least 0.1 | 0.325 | 0.161 | 0.304 | 0.183 |
 | largest VCE, points and ramp, V | at most 1.2 | 0.846 | 0.847 | 0.893 | 0.809 |
 | largest VBC, points and late ramp, V | at most 0.3 | 0.163 | 0.0271 | 0.155 | 0.0475 |
+
+### Power control
+
+doc/notes/power_control.md gives this block's figures at tt, at the corners and at the crossings of this note, with every target met. Its delay from PD falling to LATE falling runs from 3.02 us (ss, bcs passives) to 4.62 us (ff, wcs passives).
 
 ### Step DAC
 

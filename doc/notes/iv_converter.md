@@ -17,3 +17,7 @@ The fix biases the leg cascode from a replica stack of two diodes, one at the de
 ## The differential phase margin fell to 56 degrees at fast_hot
 
 With a 4 pF Miller capacitor and a 0.9 kOhm nulling resistor near 1/gm2, the differential loop reached only 56 degrees and the common-mode loop 54 degrees in the converter's stability bench at fast_hot, which is now the bench `stab`. A 5 pF capacitor and a 2 kOhm resistor move the zero into the left half plane near the crossover, which restores the margin at every corner.
+
+## Power-down and the starting guess
+
+The converter holds the switches that cut its mirrors in power-down, the two that hold its first stage low, and the transmission gates that hold both outputs at VOCM (doc/notes/power_down.md). With them in place, its operating point at slow_cold, alone in the transimpedance bench and in the model's block run, converged only by ngspice's transient fallback, which the model's bench refuses. The starting guess of bench/iv_nodeset.inc had been written at fast_hot levels and lay up to 0.35 V off at slow_cold (trim_casc at 1.35 V against 1.70 V). It now holds the converter's own levels at tt, and the operating point converges directly at tt and fast_hot and through gmin stepping at slow_cold (hand runs of the model's converter deck at each corner).
