@@ -8,26 +8,18 @@ set law [expr {[llength $argv] > 0 ? [lindex $argv 0] : "alaw"}]
 measure::law $law
 
 # Read every magnitude in both signs, untrimmed, from the most negative level to the most positive
-# Neighbouring words differ by one step, which settles in well under the 1 us slot. A word
-# that changes the chord or the sign moves the tail and the return mirror, which with the
-# extracted core's wiring are still 0.17 mV short after 1 us at the lowest chords, so such a
-# word holds 3 us. Every other word of mu-law chord 0 holds 2 us, since its half-unit tail
-# leaves the minority collector a few nanoamperes and settles it about twice as slowly as
-# chord 1.
+# Neighbouring words differ by one step, and every word holds 1 us, a chord or sign change
+# included. Every word of mu-law chord 0 holds 2 us, since its half-unit tail leaves the
+# minority collector a few nanoamperes and settles it about twice as slowly as chord 1.
 set words [bench::by_level [concat [${law}::magnitudes 1] [${law}::magnitudes 0]] $law]
 set slots {}
-set previous [lindex $words 0]
 foreach word $words {
-    lassign [${law}::decode $previous] previous_sign previous_chord
     lassign [${law}::decode $word] sign chord
-    if {$sign != $previous_sign || $chord != $previous_chord} {
-        lappend slots 3.0e-6
-    } elseif {$law eq "mulaw" && $chord == 0} {
+    if {$law eq "mulaw" && $chord == 0} {
         lappend slots 2.0e-6
     } else {
         lappend slots 1.0e-6
     }
-    set previous $word
 }
 puts "dnl: reading [llength $words] operating points of $law at [dict get $corner name]"
 set readings [bench::sweep dnl $words [dict get $corner avdd] [dict get $corner temp] [dict create law $law] $slots]
