@@ -8,38 +8,70 @@ set dvdd [dict get $corner dvdd]
 set temp [dict get $corner temp]
 set folder [bench::setting SIGNOFF_DIR]
 set curves {}
+set worst [dict create 3k4 1e9 1m 1e9]
 
-# Run each sign at chord 6 step 15, half of full scale
-foreach {label sign} {pos 1 neg 0} {
-    set word [alaw::encode $sign 6 15]
-    lassign [bench::settled_nodeset psrr_${label}_start $word $avdd $temp] nodeset settled
+# Levels of the sweep
+# Half scale (chord 6 step 15) carries the specification's rows and the datasheet's curves.
+# Code zero and full scale bound the rejection, which falls with the level where the ripple
+# moves the gain.
+set levels {half {6 15} zero {0 0} full {7 15}}
 
-    # Inject a unit AC signal on AVDD and read the differential output
-    set analysis "ac dec 20 1k 10meg\nlet rejection = -db(v(outp) - v(outn))\n"
-    append analysis "meas ac psrr_3k4_${label}_db find rejection at=3.4k\nmeas ac psrr_1m_${label}_db find rejection at=1meg\n"
-    append analysis "wrdata psrr_${label}_curve.txt rejection\n"
-    set deck [bench::small_signal_deck "Olidec supply rejection, $label sign" $word $avdd $dvdd $nodeset $analysis]
-    set values [bench::values [bench::run psrr_$label $deck 30]]
+# Run each level in each sign
+foreach {level position} $levels {
+    lassign $position chord step
+    foreach {label sign} {pos 1 neg 0} {
+        set word [alaw::encode $sign $chord $step]
+        set name [expr {$level eq "half" ? "psrr_$label" : "psrr_${level}_$label"}]
+        lassign [bench::settled_nodeset ${name}_start $word $avdd $temp] nodeset settled
 
-    # Check that the operating point is the powered-up state
-    bench::check_state psrr_$label [bench::value $values vod_op] $settled
-    bench::figure psrr_3k4_${label}_db [bench::value $values psrr_3k4_${label}_db]
-    bench::figure psrr_1m_${label}_db [bench::value $values psrr_1m_${label}_db]
-
-    # Keep the sweep's frequency and rejection columns
-    set handle [open [file join $folder psrr_${label}_curve.txt]]
-    set lines [split [string trim [read $handle]] \n]
-    close $handle
-    foreach line $lines {
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
-            error "psrr: the $label sweep wrote an unreadable line: '$line'"
+        # Inject a unit AC signal on AVDD and read the differential output
+        set analysis "ac dec 20 1k 10meg\nlet rejection = -db(v(outp) - v(outn))\n"
+        append analysis "meas ac ${name}_3k4_db find rejection at=3.4k\nmeas ac ${name}_1m_db find rejection at=1meg\n"
+        if {$level eq "half"} {
+            append analysis "wrdata ${name}_curve.txt rejection\n"
         }
-        lappend curves [format "%s,%.9g,%.6f" $label {*}$line]
+        set deck [bench::small_signal_deck "Olidec supply rejection, $level scale, $label sign" $word $avdd $dvdd $nodeset $analysis]
+        set values [bench::values [bench::run $name $deck 30]]
+
+        # Check that the operating point is the powered-up state
+        bench::check_state $name [bench::value $values vod_op] $settled
+        foreach frequency {3k4 1m} {
+            set rejection [bench::value $values ${name}_${frequency}_db]
+            if {$level eq "half"} {
+                bench::figure psrr_${frequency}_${label}_db $rejection
+            } else {
+                bench::figure psrr_${frequency}_${level}_${label}_db $rejection
+            }
+            if {$rejection < [dict get $worst $frequency]} {
+                dict set worst $frequency $rejection
+                dict set worst ${frequency}_at "$level scale, $label sign"
+            }
+        }
+        if {$level ne "half"} {
+            continue
+        }
+
+        # Keep the sweep's frequency and rejection columns
+        set handle [open [file join $folder ${name}_curve.txt]]
+        set lines [split [string trim [read $handle]] \n]
+        close $handle
+        foreach line $lines {
+            if {[llength $line] != 2 || ![string is double -strict [lindex $line 0]] || ![string is double -strict [lindex $line 1]]} {
+                error "psrr: the $label sweep wrote an unreadable line: '$line'"
+            }
+            lappend curves [format "%s,%.9g,%.6f" $label {*}$line]
+        }
+        file delete [file join $folder ${name}_curve.txt]
     }
-    file delete [file join $folder psrr_${label}_curve.txt]
 }
 
-# Write both signs' rejection for the datasheet's curves
+# Give the least rejection of every level and sign
+foreach frequency {3k4 1m} {
+    puts "psrr: least rejection at $frequency at [dict get $worst ${frequency}_at]"
+    bench::figure psrr_${frequency}_worst_db [dict get $worst $frequency]
+}
+
+# Write both signs' rejection at half scale for the datasheet's curves
 set handle [open [file join $folder psrr.csv] w]
 puts $handle "sign,frequency_hz,rejection_db"
 puts $handle [join $curves \n]
