@@ -1,11 +1,13 @@
 # Core drawing steps
 
 # Each block is a stack of rows of one-finger units. A row has its well tie
-# along the bottom, its units above, and a channel above them with one
-# Metal4 track for each net of the row. Every unit terminal rises on a
-# Metal3 stub to its track. Each net's tracks meet on a Metal5 spine at the
-# block's right side, and the spines of nets that leave the block drop to
-# the bus channel under the core, where the ports are labelled on Metal4.
+# along the bottom, its units above, and a channel above them with Metal4
+# tracks, whose order a row's plan may set, with AVSS shields and extra
+# space. Every unit terminal rises on a Metal3 stub to its track, and a
+# track spans only its stubs and its spine. Each net's tracks meet on a
+# Metal5 spine, at the block's right side unless the block sets it, and the
+# spines of nets that leave the block drop to the bus channel under the
+# core, where the ports are labelled on Metal4.
 
 namespace eval draw {
     variable kinds [dict create]
@@ -259,9 +261,17 @@ proc draw::block_begin {name x y} {
 }
 
 # Draw one row of units with its tie and channel
-# Each unit is a kind and a list of terminal and net. The row's well is
-# tied to bulk, which also names the net of the tie's stub.
-proc draw::row {units bulk {gap 0.6}} {
+# Each unit is a kind and a list of terminal and net, or "space" and a
+# width left empty. The row's well is tied to bulk, which also names the
+# net of the tie's stub. The plan lists the channel's first tracks from the
+# units upwards, a number in it being extra space in um before the next
+# track. A net may stand in the plan twice as a shield, and a unit's stub
+# ends on the net's first track. Nets grouped in one item share a height,
+# for tracks that do not overlap. The row's other nets follow at the pitch.
+# A stub of a net in rise jogs 1.6 um to the left above the channel and
+# rises through the next row to that row's track of the net, so that the
+# two rows share one track.
+proc draw::row {units bulk {gap 0.6} {plan {}} {rise {}}} {
     variable kinds
     variable block
     variable track_pitch
@@ -272,6 +282,9 @@ proc draw::row {units bulk {gap 0.6}} {
     set below 0.0
     set above 0.0
     foreach unit $units {
+        if {[lindex $unit 0] eq "space"} {
+            continue
+        }
         set kind [dict get $kinds [lindex $unit 0]]
         set below [expr {max($below, -[dict get $kind bottom])}]
         set above [expr {max($above, [dict get $kind top])}]
@@ -282,20 +295,65 @@ proc draw::row {units bulk {gap 0.6}} {
     set origin_y [expr {$tie_top + 0.45 + $below}]
     set channel [expr {$origin_y + $above + 0.6}]
 
-    # Collect the row's nets in order
+    # Collect the row's nets in order, with the risers from the row below
     set nets [list $bulk]
+    set risers {}
+    if {[dict exists $block risers]} {
+        set risers [dict get $block risers]
+        dict set block risers {}
+    }
+    foreach riser $risers {
+        if {[lsearch $nets [lindex $riser 0]] < 0} {
+            lappend nets [lindex $riser 0]
+        }
+    }
     foreach unit $units {
+        if {[lindex $unit 0] eq "space"} {
+            continue
+        }
         foreach {terminal net} [lindex $unit 1] {
-            if {[lsearch $nets $net] < 0} {
+            if {[lsearch $nets $net] < 0 && [lsearch $rise $net] < 0} {
                 lappend nets $net
             }
         }
     }
-    set track_y [dict create]
-    set index 0
+
+    # Stack the planned tracks, then the rest
+    set tracks {}
+    set offset 0.0
+    foreach item $plan {
+        if {[string is double -strict $item]} {
+            set offset [expr {$offset + $item}]
+            continue
+        }
+        foreach net $item {
+            lappend tracks [list $net $offset]
+        }
+        set offset [expr {$offset + $track_pitch}]
+    }
     foreach net $nets {
-        dict set track_y $net [expr {$channel + 0.15 + $index * $track_pitch}]
-        incr index
+        if {[lsearch -index 0 $tracks $net] < 0} {
+            lappend tracks [list $net $offset]
+            set offset [expr {$offset + $track_pitch}]
+        }
+    }
+    set track_y [dict create]
+    foreach track $tracks {
+        lassign $track net position
+        if {![dict exists $track_y $net]} {
+            dict set track_y $net [expr {$channel + 0.15 + $position}]
+        }
+    }
+    set reach [dict create]
+    set jog_y [expr {$channel + $offset + 0.05}]
+
+    # Finish the risers from the row below on their tracks
+    foreach riser $risers {
+        lassign $riser net rx ry
+        set ty [dict get $track_y $net]
+        rect m3 [expr {$rx - 0.1}] [expr {$ry - 0.1}] [expr {$rx + 0.1}] [expr {$ty + 0.15}]
+        via_stack $rx $ty m3 m4
+        dict lappend reach $net $rx
     }
 
     # Place the units and their stubs
@@ -303,6 +361,10 @@ proc draw::row {units bulk {gap 0.6}} {
     set type ""
     foreach unit $units {
         lassign $unit name connections
+        if {$name eq "space"} {
+            set x [expr {$x + $connections}]
+            continue
+        }
         set kind [dict get $kinds $name]
         set type [dict get $kind type]
         set x [expr {$x - [dict get $kind left]}]
@@ -311,11 +373,21 @@ proc draw::row {units bulk {gap 0.6}} {
             lassign [dict get $kind terminals $terminal] dx dy layer
             set sx [expr {$x + $dx}]
             set sy [expr {$origin_y + $dy}]
+            if {[lsearch $rise $net] >= 0} {
+                pad $kind $terminal $sx $sy
+                via_stack $sx $sy $layer m3
+                set rx [expr {$sx - 1.6}]
+                rect m3 [expr {$sx - 0.1}] [expr {$sy - 0.15}] [expr {$sx + 0.1}] [expr {$jog_y + 0.1}]
+                rect m3 [expr {$rx - 0.1}] [expr {$jog_y - 0.1}] [expr {$sx + 0.1}] [expr {$jog_y + 0.1}]
+                dict lappend block risers [list $net $rx $jog_y]
+                continue
+            }
             set ty [dict get $track_y $net]
             pad $kind $terminal $sx $sy
             via_stack $sx $sy $layer m3
             rect m3 [expr {$sx - 0.1}] [expr {$sy - 0.15}] [expr {$sx + 0.1}] [expr {$ty + 0.15}]
             via_stack $sx $ty m3 m4
+            dict lappend reach $net $sx
         }
         set x [expr {$x + [dict get $kind right] + $gap}]
     }
@@ -340,14 +412,55 @@ proc draw::row {units bulk {gap 0.6}} {
         via_stack $sx $sy m1 m3
         rect m3 [expr {$sx - 0.1}] [expr {$sy - 0.15}] [expr {$sx + 0.1}] [expr {[dict get $track_y $bulk] + 0.15}]
         via_stack $sx [dict get $track_y $bulk] m3 m4
+        dict lappend reach $bulk $sx
     }
 
     # Record the tracks, which the block's spines finish
-    dict for {net y} $track_y {
-        dict lappend block tracks [list $net $y $x0]
+    # A track spans its net's stubs only, and a shield spans the row.
+    foreach track $tracks {
+        lassign $track net position
+        set y [expr {$channel + 0.15 + $position}]
+        if {$y == [dict get $track_y $net] && [dict exists $reach $net]} {
+            set stubs [dict get $reach $net]
+            set low [expr {[tcl::mathfunc::min {*}$stubs] - 0.3}]
+            set high [expr {[tcl::mathfunc::max {*}$stubs] + 0.3}]
+        } else {
+            set low $x0
+            set high $right
+        }
+        dict lappend block tracks [list $net $y $low $high]
     }
     dict set block right [expr {max([dict get $block right], $right + 0.6)}]
-    dict set block y [expr {$channel + [llength $nets] * $track_pitch + 0.6}]
+    dict set block y [expr {$channel + $offset + 0.6}]
+}
+
+# Give the x of a placed unit's centre in a row that starts at x0
+proc draw::unit_x {units index x0 {gap 0.6}} {
+    variable kinds
+    set x $x0
+    foreach unit [lrange $units 0 $index] {
+        lassign $unit name connections
+        if {$name eq "space"} {
+            set x [expr {$x + $connections}]
+            continue
+        }
+        set centre [expr {$x - [dict get $kinds $name left]}]
+        set x [expr {$centre + [dict get $kinds $name right] + $gap}]
+    }
+    return $centre
+}
+
+# Set a net's spine inside the block instead of at its right side
+proc draw::spine_at {net x} {
+    variable block
+    dict set block spine_x $net $x
+}
+
+# Give the order of the block's right-side spines
+# The plan lists spines from the left, a number being extra space in um.
+proc draw::spine_plan {plan} {
+    variable block
+    dict set block spine_plan $plan
 }
 
 # Finish a block with its spines
@@ -364,13 +477,29 @@ proc draw::block_end {leaving} {
             lappend nets $net
         }
     }
+
+    # Place the spines at the right side, planned ones first
     set x_first [expr {[dict get $block right] + 0.5}]
     set spine_x [dict create]
-    set index 0
-    foreach net $nets {
-        dict set spine_x $net [expr {$x_first + $index * $track_pitch}]
-        incr index
+    if {[dict exists $block spine_x]} {
+        set spine_x [dict get $block spine_x]
     }
+    set plan {}
+    if {[dict exists $block spine_plan]} {
+        set plan [dict get $block spine_plan]
+    }
+    set offset 0.0
+    foreach item [concat $plan $nets] {
+        if {[string is double -strict $item]} {
+            set offset [expr {$offset + $item}]
+        } elseif {![dict exists $spine_x $item] && [lsearch $nets $item] >= 0} {
+            dict set spine_x $item [expr {$x_first + $offset}]
+            set offset [expr {$offset + $track_pitch}]
+        }
+    }
+
+    set order [lsort -real -index 1 [lmap net $nets {list $net [dict get $spine_x $net]}]]
+    puts "layout: [dict get $block name] spines from the left: [lmap spine $order {lindex $spine 0}]"
     foreach net $nets {
         set low 1e9
         set high -1e9
@@ -383,11 +512,13 @@ proc draw::block_end {leaving} {
         }
         set lone [expr {$count == 1 && [lsearch $leaving $net] < 0}]
         foreach track [dict get $block tracks] {
-            lassign $track name y x0
+            lassign $track name y x0 x1
             if {$name ne $net} {
                 continue
             }
-            rect m4 $x0 [expr {$y - 0.15}] [expr {$sx + 0.15}] [expr {$y + 0.15}]
+            set x0 [expr {min($x0, $sx - 0.15)}]
+            set x1 [expr {max($x1, $sx + 0.15)}]
+            rect m4 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
             if {$lone} {
                 continue
             }
@@ -404,37 +535,74 @@ proc draw::block_end {leaving} {
             rect m5 [expr {$sx - 0.15}] [expr {$low - 0.15}] [expr {$sx + 0.15}] [expr {$high + 0.15}]
         }
     }
-    return [expr {$x_first + [llength $nets] * $track_pitch + 2.0}]
+    return [expr {$x_first + $offset + 2.0}]
 }
 
 # Draw the bus channel under the blocks and label the ports
-# The supply tracks are 2 um wide and keep 0.6 um from their neighbours.
-proc draw::bus_channel {} {
+# The supply tracks are 2 um wide and keep 0.6 um from their neighbours,
+# and a shield is 0.3 um wide. The plan lists the first tracks from the blocks downwards, a number in it
+# being extra space in um, and AVSS standing in it again as a shield that
+# every AVSS spine reaches. The other nets follow in the blocks' order. A
+# port's track starts at the core's left edge, where its label stands, and
+# any other track at its first spine.
+proc draw::bus_channel {{plan {}}} {
     variable spines
     variable bus_nets
     variable ports
     variable power
-    set y -1.0
-    set track_y [dict create]
-    foreach net $bus_nets {
-        set width [expr {[lsearch $power $net] >= 0 ? 2.0 : 0.3}]
-        set space [expr {[lsearch $power $net] >= 0 ? 0.6 : 0.3}]
-        set y [expr {$y - $space - $width / 2.0}]
-        dict set track_y $net [list $y $width]
-        set y [expr {$y - $width / 2.0}]
+    set order {}
+    foreach item $plan {
+        if {[string is double -strict $item] || [lsearch $bus_nets $item] >= 0} {
+            lappend order $item
+        }
     }
-    set left 0.0
     foreach net $bus_nets {
-        lassign [dict get $track_y $net] ty width
+        if {[lsearch $order $net] < 0} {
+            lappend order $net
+        }
+    }
+    puts "layout: bus channel from the blocks down: $order"
+
+    # Stack the tracks
+    set y -1.0
+    set tracks {}
+    set extra 0.0
+    set wide 0
+    foreach item $order {
+        if {[string is double -strict $item]} {
+            set extra [expr {$extra + $item}]
+            continue
+        }
+        set supply [expr {[lsearch $power $item] >= 0 && [lsearch -index 0 $tracks $item] < 0}]
+        set width [expr {$supply ? 2.0 : 0.3}]
+        set space [expr {$supply || $wide ? 0.6 : 0.3}]
+        set y [expr {$y - $space - $extra - $width / 2.0}]
+        lappend tracks [list $item $y $width]
+        set y [expr {$y - $width / 2.0}]
+        set extra 0.0
+        set wide $supply
+    }
+
+    # Drop each spine to its net's first track, and every AVSS spine to each shield
+    set done {}
+    foreach track $tracks {
+        lassign $track net ty width
+        set shield [expr {[lsearch $done $net] >= 0}]
+        lappend done $net
+        set left 1e9
         set right -1e9
         foreach spine [dict get $spines $net] {
             lassign $spine sx high
             rect m5 [expr {$sx - 0.15}] [expr {$ty - 0.15}] [expr {$sx + 0.15}] [expr {$high + 0.15}]
             via_stack $sx $ty m4 m5
+            set left [expr {min($left, $sx - 0.15)}]
             set right [expr {max($right, $sx + 0.15)}]
         }
+        if {[lsearch $ports $net] >= 0 || $shield} {
+            set left 0.0
+        }
         rect m4 $left [expr {$ty - $width / 2.0}] $right [expr {$ty + $width / 2.0}]
-        if {[lsearch $ports $net] >= 0} {
+        if {!$shield && [lsearch $ports $net] >= 0} {
             box [snap $left]um [snap [expr {$ty - 0.15}]]um [snap [expr {$left + 0.3}]]um [snap [expr {$ty + 0.15}]]um
             label $net c m4
             port make

@@ -46,7 +46,12 @@ set draw::ports {
     LEAD LEADB S SB RTP0 RTP0B RTP1 RTP1B RTP2 RTP2B RTP3 RTP3B RTP4 RTP4B
     RTN0 RTN0B RTN1 RTN1B RTN2 RTN2B RTN3 RTN3B RTN4 RTN4B RTN5 RTN5B
 }
-draw::bus_channel
+# Keep the quad's bases and the step DAC's outputs between AVSS shields, and
+# the other analog nets beside them, apart from the lines that follow AVDD:
+# the supply, the return mirror's gate RET and the logic lines, which lie
+# furthest from the blocks and cross the analog tracks only.
+set bus_plan {AVSS IQUAD IRATIO ISTEP step_gate EMITTER TAIL AVSS BUS1 AVSS D1 AVSS D2 AVSS BUS2 AVSS CP CN SP SN AVSS}
+draw::bus_channel $bus_plan
 
 # Write the views
 load olidec_core

@@ -12,30 +12,75 @@ set quad_nets {
 }
 set dummy {npn {C AVSS B AVSS E AVSS T AVSS}}
 
-draw::block_begin quad $next_x 0
-draw::row [lrepeat 10 $dummy] AVSS
+# Collector tracks
+# The grid rows go in pairs that share one set of collector tracks in the
+# upper row's channel, where the lower row's collector stubs rise beside
+# the upper row's units. Each collector track keeps 1.5 um from its
+# neighbours, low in the channel, and spans only its own units and its
+# spine. The pairs take the two collectors in turn as the lower one, so
+# both see AVSS, the other collector and D1 alike. The cascode row has its
+# two collector tracks side by side at one height. The two collector
+# spines stand inside the grid in the gaps beside its centre, mirrored, so
+# that both collector nets have the same length and the same neighbours.
+# The other tracks have D1 and D2 on either side of TAIL.
+set lower_plan {EMITTER 0.3 AVSS 0.3 D1 TAIL D2}
+set collector_plans {
+    {EMITTER 0.3 AVSS 1.5 COLLECTOR_P 1.5 COLLECTOR_N 1.5 D1 TAIL D2}
+    {EMITTER 0.3 AVSS 1.5 COLLECTOR_N 1.5 COLLECTOR_P 1.5 D1 TAIL D2}
+}
+set quad_x $next_x
+set grid_row [lrepeat 10 $dummy]
+draw::block_begin quad $quad_x 0
+set spine_p [expr {([draw::unit_x $grid_row 3 $quad_x] + [draw::unit_x $grid_row 4 $quad_x]) / 2.0}]
+set spine_n [expr {([draw::unit_x $grid_row 5 $quad_x] + [draw::unit_x $grid_row 6 $quad_x]) / 2.0}]
+draw::spine_at COLLECTOR_P $spine_p
+draw::spine_at COLLECTOR_N $spine_n
+
+# Keep the bases' spines apart, with the tail between them
+draw::spine_plan {AVSS 0.9 D1 0.9 TAIL 0.9 D2 0.9 EMITTER 0.9 IQUAD}
+draw::row $grid_row AVSS
 for {set row 0} {$row < 8} {incr row} {
     set units [list $dummy]
     for {set column 0} {$column < 8} {incr column} {
         lappend units [list npn [dict get $quad_nets [dict get $quad_map $column,$row]]]
     }
     lappend units $dummy
-    draw::row $units AVSS
+    if {$row % 2 == 0} {
+        draw::row $units AVSS 0.6 $lower_plan {COLLECTOR_P COLLECTOR_N}
+    } else {
+        draw::row $units AVSS 0.6 [lindex $collector_plans [expr {$row / 2 % 2}]]
+    }
 }
-draw::row [lrepeat 10 $dummy] AVSS
+draw::row $grid_row AVSS
 
 # Collector cascodes and their replica
-set units {}
-for {set i 0} {$i < 4} {incr i} {
-    lappend units {quad_cascode {D CP G IQUAD S COLLECTOR_P}}
-    lappend units {quad_cascode {D CN G IQUAD S COLLECTOR_N}}
+# Each side's four cascode units stand centred over its collector spine,
+# with the replica's stack units mirrored outside them.
+proc quad_cascode_row {left middle} {
+    set stack {quad_cascode {D IQUAD G IQUAD S quad_stack_middle}}
+    set units [list [list space $left] $stack $stack]
+    for {set i 0} {$i < 4} {incr i} {
+        lappend units {quad_cascode {D CP G IQUAD S COLLECTOR_P}}
+    }
+    lappend units [list space $middle]
+    for {set i 0} {$i < 4} {incr i} {
+        lappend units {quad_cascode {D CN G IQUAD S COLLECTOR_N}}
+    }
+    lappend units $stack $stack
+    lappend units {replica_low {D quad_stack_middle G quad_stack_middle S AVSS}}
+    lappend units {replica_low {D quad_return_bias G quad_stack_middle S AVSS}}
+    return $units
 }
-for {set i 0} {$i < 4} {incr i} {
-    lappend units {quad_cascode {D IQUAD G IQUAD S quad_stack_middle}}
+
+# Give the centre of four units from the first index
+proc quad_group_centre {units first x0} {
+    return [expr {([draw::unit_x $units $first $x0] + [draw::unit_x $units [expr {$first + 3}] $x0]) / 2.0}]
 }
-lappend units {replica_low {D quad_stack_middle G quad_stack_middle S AVSS}}
-lappend units {replica_low {D quad_return_bias G quad_stack_middle S AVSS}}
-draw::row $units AVSS
+set units [quad_cascode_row 0 0]
+set left [expr {$spine_p - [quad_group_centre $units 3 $quad_x]}]
+set units [quad_cascode_row $left 0]
+set middle [expr {$spine_n - [quad_group_centre $units 8 $quad_x]}]
+draw::row [quad_cascode_row $left $middle] AVSS 0.6 {AVSS 0.9 {COLLECTOR_P COLLECTOR_N} 0.9 AVSS 0.3}
 
 # Return bias and cascodes
 set units {}

@@ -1,5 +1,22 @@
 # Ratio trim dividers
 
+# Keep the nets of a plan that a row's units use, and its shields and spaces
+proc row_plan {plan units} {
+    set used {AVDD AVSS}
+    foreach unit $units {
+        foreach {terminal net} [lindex $unit 1] {
+            lappend used $net
+        }
+    }
+    set result {}
+    foreach item $plan {
+        if {[string is double -strict $item] || [lsearch $used $item] >= 0} {
+            lappend result $item
+        }
+    }
+    return $result
+}
+
 # Draw one side's divider and switches
 # The 192 units of a side share its bus as source and IRATIO as gate. Each
 # segment's units spread over the common-centroid grid, and the remainder
@@ -11,6 +28,16 @@ proc ratio_side {side bus diode bits remainder x} {
     }
     lappend groups odd 1 remainder [expr {$remainder / 2}]
     set map [draw::centroid_map 16 12 $groups]
+
+    # Keep the divider's nodes off AVDD
+    # The well's AVDD track sits lowest under an AVSS shield, and the nets of
+    # the side's branch follow, with a second shield before the gate.
+    set nodes {}
+    for {set bit 0} {$bit < $bits} {incr bit} {
+        lappend nodes ratio_segment_$side$bit
+    }
+    lappend nodes ratio_remainder_$side
+    set grid_plan [concat {AVDD 0.3 AVSS 0.3} $nodes $bus {0.3 AVSS 0.3 IRATIO}]
 
     draw::block_begin ratio_$side $x 0
     set dummy {divider {D AVDD G AVDD S AVDD}}
@@ -30,7 +57,7 @@ proc ratio_side {side bus diode bits remainder x} {
             lappend units [list divider [list D $drain G IRATIO S $bus]]
         }
         lappend units $dummy
-        draw::row $units AVDD
+        draw::row $units AVDD 0.6 [row_plan $grid_plan $units]
     }
     draw::row [lrepeat 18 $dummy] AVDD
 
@@ -47,13 +74,18 @@ proc ratio_side {side bus diode bits remainder x} {
     for {set i 0} {$i < $remainder} {incr i} {
         lappend units [list divider [list D $diode G AVSS S ratio_remainder_$side]]
     }
+    set switch_plan [concat {AVDD 0.3 AVSS 0.3 EMITTER} $nodes $diode {0.3 AVSS 0.3}]
     for {set first 0} {$first < [llength $units]} {incr first 36} {
-        draw::row [lrange $units $first [expr {$first + 35}]] AVDD
+        set row [lrange $units $first [expr {$first + 35}]]
+        draw::row $row AVDD 0.6 [row_plan $switch_plan $row]
     }
     set lines {}
     for {set bit 0} {$bit < $bits} {incr bit} {
         lappend lines ${line}${bit} ${line}${bit}B
     }
+
+    # Keep the branch's spines apart from the lines and AVDD
+    draw::spine_plan [concat {AVSS IRATIO} $bus $nodes $diode EMITTER 1.2 $lines 1.2 AVDD]
     return [draw::block_end [concat {AVDD AVSS IRATIO EMITTER} $bus $diode $lines]]
 }
 

@@ -24,7 +24,17 @@ In each common-centroid grid the cells are taken in pairs that mirror each other
 
 ## Wiring
 
-Each row has its well or substrate tie along the bottom, its units above, and a channel above them with one Metal4 track for each net of the row. Each unit terminal rises on a Metal3 stub to its track. A net's tracks meet on a Metal5 spine at the block's right side, and the spines of nets that leave a block drop to the bus channel, where the core's ports are labelled on Metal4. The supply tracks of the bus channel are 2 um wide. There is no general router.
+Each row has its well or substrate tie along the bottom, its units above, and a channel above them with Metal4 tracks. Each unit terminal rises on a Metal3 stub to its track, and a track spans only its own stubs and its spine. A net's tracks meet on a Metal5 spine, at the block's right side unless the block script sets it elsewhere, and the spines of nets that leave a block drop to the bus channel, where the core's ports are labelled on Metal4 at the core's left edge. The supply tracks of the bus channel are 2 um wide. There is no general router.
+
+A block script may give a row a plan, the order of its first tracks with extra space and AVSS shields, and a block an order of its right-side spines. The core uses them to keep the quad's collectors short and the D2 branch off AVDD.
+
+| Where | Arrangement |
+|---|---|
+| quad grid | The rows go in pairs. The lower row's collector stubs jog 1.6 um aside and rise through the upper row, so each pair has one track of each collector, 1.5 um from its neighbours, and the pairs take turns at which collector lies lower. The two collector spines stand inside the grid in the gaps beside its centre, mirrored. D1 and D2 lie on either side of TAIL. |
+| quad cascodes | The four cascode units of each side stand centred over that side's collector spine, with the replica's stack units mirrored outside them. Both collector tracks of the row share one height. |
+| ratio trim | In every row AVDD's track lies lowest under an AVSS shield, then the branch's segment, remainder and diode tracks, then a second shield before the gate or the trim lines. The branch's spines stand apart from the trim lines' spines, and AVDD's spine lies last. |
+| step DAC | The mirror, cascode and switch rows put an AVSS shield over AVDD's track, and the outputs' spines stand apart from the step lines'. |
+| bus channel | AVSS, the bias nets, EMITTER and TAIL lie nearest the blocks, then BUS1, D1, D2 and BUS2 each between AVSS shields, then CP, CN, SP and SN. AVDD, the logic lines, RET, S and SB lie furthest from the blocks and cross the analog tracks only. |
 
 ## Sign-off
 
@@ -38,7 +48,59 @@ signoff/olidec_core.toml is the core's configuration of kind analog. It asks for
 
 The rule check also compares the top cell's labels with the ports of the netlist that the sign-off extracted, which ties the GDS it measures to the netlist that the other rows simulate. The planted fault tests/faults/quad_base_copied.patch gives Q4's units D1 as base, and LVS must refuse the copy. In the clean-clone run of version 91d4358 the core covered 121,840 um², DRC found no error, LVS matched, core_transfer read 0.170% at tt and 0.197% at slow_cold, both rule counts were zero, and LVS refused the faulty copy.
 
+After the redraw of the collectors and the supply couplings, `signoff run signoff/olidec_core.toml` gave a core of 139,788 um², no DRC error, an LVS match, both rule counts zero and the faulty copy refused. core_transfer read 0.197% at slow_cold and 0.137% at fast_hot, and at tt its power-up stalled (the last row of the table below), so the row stands open.
+
 Every bench of signoff/olidec.toml simulates the extracted core inside the schematic chain. The extraction is capacitance only. scripts/merge_units.tcl merges the extraction's parallel one-finger units back into multi-finger devices, leaves out the dummies and keeps every capacitor, and `make extracted` writes the result that signoff/olidec.toml names as the core's extracted netlist. At tt the levels bench took 51, 47 and 43 s for its three runs with the units one by one, and 11, 15 and 13 s merged, with the same figures to five digits (signoff sim of levels at tt, while writing this note).
+
+## Collector and supply couplings
+
+The quad's minority collector and the D2 branch were redrawn against the extracted core's two findings R26 and R27 of doc/design_review.rst. At the top of chord 1, Q4 carries about 7 nA, and the collector cascode XMCN charges collector_n in weak inversion, so the net's whole capacitance sets the settling after a chord change. At chord 6 step 15, D2 carries 0.5 uA against 63.5 uA in D1, so any current that AVDD couples into the D2 branch moves the quad's split.
+
+The table gives the extracted capacitance from `make extracted`, summed by `tclsh layout/net_capacitance.tcl build/extracted/olidec_core_merged.spice collector_p collector_n`, before the redraw (version b933197) and after it.
+
+| Net | Before | After |
+|---|---|---|
+| collector_p | 319.6 fF (146 to d1, 85 to AVSS, 25 to CP, 19 to CN, 19 to IQUAD) | 51.8 fF (25.7 to AVSS, 7.6 to TAIL, 7.4 to CP, 4.6 to D1) |
+| collector_n | 315.4 fF (143 to d2, 104 to AVSS, 21 to CN, 16.5 to EMITTER, 16 to the replica) | 52.2 fF (25.0 to AVSS, 8.1 to TAIL, 7.4 to CN, 3.6 to D2) |
+
+The couplings that the trace of R27 named read as follows in the same netlists.
+
+| Coupling | Before | After |
+|---|---|---|
+| AVDD to ratio_remainder_n | 192.3 fF | 22.6 fF |
+| AVDD to d2 | 84.6 fF | 12.8 fF |
+| AVDD to ratio_segment_n5 | 62.2 fF | 8.0 fF |
+| RTN0B to d2 | 80.3 fF | 0.3 fF |
+| RTN4B to ratio_segment_n4 | 42.1 fF | 7.2 fF |
+| RTN5B to ratio_segment_n5 | 63.3 fF | 13.2 fF |
+| AVDD to ratio_remainder_p, d1 | 248.1 fF, 101.4 fF | 28.0 fF, 13.0 fF |
+| RET to CN, RET to SN | 78.3 fF, 77.6 fF | 0.2 fF, 0.1 fF |
+| S to SP | 85.1 fF | below 0.1 fF |
+
+What stays on the D2 branch lies mostly inside the units: the drains and sources over their own AVDD well, and the switch gates over their sources.
+
+## Results
+
+Each figure comes from `signoff sim` at one corner with the extracted core in the schematic chain, unless it says schematic (`--schematic`, the core's schematic in the same chain). The recovery figures come from bench/recovery.tcl, which steps from 0x75 (negative, chord 2 step 0) to 0x4A (chord 1 step 15) with 10 us slots. It gives the output's distance from its final level 1 us after the change and a time constant of collector_n fitted to its distances from its final level 0.5 us and 1 us after the change. Its before figures come from a clone of version b933197 with the same bench.
+
+| Figure | Command | Before | After | Schematic core |
+|---|---|---|---|---|
+| recovery_output_1us_mv | recovery, slow_cold | 0.169 mV | 0.0227 mV | 0.0096 mV |
+| recovery_collector_n_tau_us | recovery, slow_cold | 0.741 us | 0.328 us | 0.208 us |
+| dnl_max_steps | dnl, slow_cold | | 0.141 steps | 0.114 steps |
+| psrr_1m_pos_db, psrr_1m_neg_db | psrr, tt | 34.1 dB, 34.3 dB (doc/design_review.rst) | 39.3 dB, 39.7 dB | 52.5 dB (README) |
+| psrr_3k4_pos_db, psrr_3k4_neg_db | psrr, tt | 58.3 dB | 58.1 dB, 58.1 dB | |
+
+collector_n rises 93.8 mV in the step in both views. The worst DNL step is the same step, from 0x75 to 0x4A, in both views (0.104 steps on the schematic core). The DNL sweep holds every word 1 us.
+
+The redraw took two attempts, each measured with the same commands.
+
+| Attempt | collector_n | dnl_max_steps, slow_cold | psrr_1m, tt | recovery at slow_cold |
+|---|---|---|---|---|
+| 1: collector tracks in every grid channel between AVSS shields at 0.6 um, spines in the grid, cascodes over the spines, shielded bus and ratio rows | 63.6 fF | 0.172 steps | 38.8 dB, 39.2 dB | 0.0268 mV at 1 us, 0.354 us |
+| 2: as 1, with the collector tracks in every second channel, 1.5 um from their neighbours, and the step DAC's rows shielded | 52.2 fF | 0.141 steps | 39.3 dB, 39.7 dB | 0.0227 mV, 0.328 us |
+
+Attempt 1 had every analog net of the bus between shields, and its recovery was read on an earlier cut with collector_n at 62.0 fF. Attempt 2 meets dnl_hold_1us. The 1 MHz supply rejection stays 0.3 to 0.7 dB short of the 40 dB stretch goal, with its rows' limit of 30 dB met.
 
 ## Failures and fixes
 
@@ -54,6 +116,7 @@ Every bench of signoff/olidec.toml simulates the extracted core inside the schem
 | The chain's benches ran five times slower on the extracted core | the extraction lists about 1,600 units one by one | scripts/merge_units.tcl, tested in tests/test_merge.tcl |
 | dnl missed its limit at every corner (0.54 to 0.65 steps, from chord 1 step 15 to step 14 in the negative sign) | with the extracted core a word at the lowest chords settles more slowly, so the 1 us slot after a chord change read chord 1 step 15 0.17 mV short at tt | the DNL sweep holds a word that changes the chord or the sign for 3 us, and dnl then read 0.339 steps at slow_cold |
 
-## Open
-
-The extracted core adds a slow settling component that the schematic does not have. After the change from chord 2 step 0 to chord 1 step 15 at slow_cold, the output lies 0.165 mV from its final level after 1 us and 0.014 mV after 3 us, against 0.007 mV after 1 us on the schematic, a time constant of about 0.7 us, while the tail, the emitter, D1 and the return's gate are within 0.015 mV after 1 us (signoff sim of a three-word sweep with 10 us slots, both views). The node that carries it is not found yet. The extraction's largest couplings onto the analog nets are static trim lines and the sign line, and the one slow time constant of the chain is the chord source's 0.75 us reference-copy filter, which lies outside the core. A sample period of the codec is 125 us, so the macro's function does not see it, but it is why the DNL row's worst figure rose from 0.113 to 0.339 steps.
+| The settling after a chord change at the lowest chords was slower than on the schematic (R26), and dnl read about 0.5 steps at slow_cold with 1 us holds | collector_n carried 315 fF, mostly from a Metal4 track in every grid channel 0.3 um from D2's and a Metal5 spine beside D2's, which the cascode charges at 7 nA | the collector wiring of the section above, down to 52 fF, and dnl read 0.141 steps |
+| dnl_hold_1us still missed at 0.172 steps (slow_cold) after the first redraw | collector_n still carried 63.6 fF, 39 fF of it to AVSS from its eight tracks, their shields and its spine | the grid rows share collector tracks in pairs, 1.5 um from their neighbours |
+| The 1 MHz supply rejection fell to 34.1 dB (R27) | AVDD's track lay beside the divider's nodes in every ratio row, the trim lines' tracks and spines beside D2's, and in the bus channel RET beside CN and SN and S beside SP | AVSS shields in the ratio and step rows, spine orders and the bus channel's order of the section above |
+| core_transfer stalled at tt after the redraw ('timestep too small' in the quad at k = 64, 0.3 or 1.9 us into the power-up) | the fixture's ideal tail pulls TAIL to -0.74 V while AVDD is at 0.64 V, so the collector-substrate junctions conduct, and the extracted capacitance decides where the HBTs stall | open: a tail sink that fades within 0.05 V of AVSS, as the return's does, ran all six points at every corner in a scratch copy of the bench (largest error 0.175% at tt, 0.202% at slow_cold, 0.141% at fast_hot) |
