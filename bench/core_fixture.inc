@@ -29,9 +29,9 @@ VSTEP step_code 0 dc {step}
 VLEADLINE lead_code 0 dc {lead}
 
 * Chord source tail and return, u = IREF/10
-* The return's sink fades within 0.05 V of AVSS, as the chord source's NMOS branch does, since
-* the return diode cannot carry 64 u while AVDD is still low. At 2.6 V the fade is nil.
-BTAIL TAIL 0 I=i(vrefsense)*v(chord_code)/10*v(AVDD)/{vdd}
+* Both sinks fade within 0.05 V of AVSS, as the chord source's NMOS branches do, since neither
+* the pair nor the return diode can carry 64 u while AVDD is still low. At 2.6 V the fade is nil.
+BTAIL TAIL 0 I=i(vrefsense)*v(chord_code)/10*v(AVDD)/{vdd}*(1-exp(-max(v(TAIL),0)/0.05))
 RTAIL TAIL 0 1G
 BRET RET 0 I=i(vrefsense)*v(chord_code)/10*v(AVDD)/{vdd}*(1-exp(-max(v(RET),0)/0.05))
 RRET RET 0 1G

@@ -1,6 +1,7 @@
 # Minority collector recovery bench
 
 source [file join [file dirname [file normalize [info script]]] lib bench.tcl]
+source [file join $bench::root scripts measure.tcl]
 
 set corner [bench::corner]
 
@@ -24,15 +25,6 @@ puts [format "recovery: 0x%02X to 0x%02X at %s, %g us slots" {*}$words [dict get
 set deck [bench::stepped_deck recovery $words [dict get $corner avdd] [dict get $corner temp] {} $probes $after $slot]
 set values [bench::values [bench::run recovery $deck 30]]
 
-# Give the time constant of a decay from two distances to its final level
-# Both distances must have one sign and shrink, or there is no single decay to fit.
-proc recovery_time_constant {first second interval} {
-    if {$first * $second <= 0 || abs($second) >= abs($first)} {
-        error "recovery: distances $first and $second after $interval s are no decay"
-    }
-    return [expr {$interval / log($first / $second)}]
-}
-
 set last [lindex $words end]
 set output_final [bench::value $values vod_$last]
 set collector_final [bench::value $values collector_n_$last]
@@ -40,7 +32,7 @@ set output_distance [expr {abs([bench::value $values vod_one] - $output_final)}]
 set collector_half [expr {[bench::value $values collector_n_half] - $collector_final}]
 set collector_one [expr {[bench::value $values collector_n_one] - $collector_final}]
 set collector_rise [expr {$collector_final - [bench::value $values collector_n_[lindex $words 0]]}]
-set tau [recovery_time_constant $collector_half $collector_one 0.5e-6]
+set tau [measure::time_constant $collector_half $collector_one 0.5e-6]
 
 bench::figure recovery_output_1us_mv [expr {$output_distance * 1e3}]
 bench::figure recovery_collector_n_rise_mv [expr {$collector_rise * 1e3}]

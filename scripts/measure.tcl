@@ -139,3 +139,17 @@ proc measure::worst_dnl {readings {law alaw}} {
     }
     return [list $worst {*}$worst_pair]
 }
+
+# Give the time constant of a decay from two distances to its final level
+# Both distances must have one sign and shrink, or there is no single decay to fit.
+proc measure::time_constant {first second interval} {
+    foreach value [list $first $second $interval] {
+        if {![string is double -strict $value]} {
+            error "measure: '$value' is not a number"
+        }
+    }
+    if {$interval <= 0 || $first * $second <= 0 || abs($second) >= abs($first)} {
+        error "measure: distances $first and $second after $interval s are no decay"
+    }
+    return [expr {$interval / log($first / $second)}]
+}

@@ -237,3 +237,11 @@ case "a missing mu-law DNL reading fails" {
 } {error: *no reading for word 0x00}
 case "a duplicated mu-law DNL reading fails" {measure::worst_dnl [concat [mu_readings] {0x00 -0.98}] mulaw} {error: *word 0x00 is read twice}
 case "a garbled mu-law DNL reading fails" {measure::worst_dnl [dict replace [mu_readings] 200 0.1x] mulaw} {error: *not a number*}
+
+# Decay time constant
+case "distances of 2 and 1 mV over 0.5 us give 0.721 us" {near [expr {[measure::time_constant 2e-3 1e-3 0.5e-6] * 1e6}]} 0.7213
+case "distances of 4 and 1 mV give half that, not the same" {near [expr {[measure::time_constant 4e-3 1e-3 0.5e-6] * 1e6}]} 0.3607
+case "a negative decay gives the same time constant" {near [expr {[measure::time_constant -2e-3 -1e-3 0.5e-6] * 1e6}]} 0.7213
+case "distances in the wrong order fail" {measure::time_constant 1e-3 2e-3 0.5e-6} {error: *no decay}
+case "distances of opposite sign fail" {measure::time_constant 2e-3 -1e-3 0.5e-6} {error: *no decay}
+case "a garbled distance fails" {measure::time_constant 2e-3 x 0.5e-6} {error: *not a number}
