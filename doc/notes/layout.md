@@ -48,7 +48,7 @@ signoff/olidec_core.toml is the core's configuration of kind analog. It asks for
 
 The rule check also compares the top cell's labels with the ports of the netlist that the sign-off extracted, which ties the GDS it measures to the netlist that the other rows simulate. The planted fault tests/faults/quad_base_copied.patch gives Q4's units D1 as base, and LVS must refuse the copy. In the clean-clone run of version 91d4358 the core covered 121,840 um², DRC found no error, LVS matched, core_transfer read 0.170% at tt and 0.197% at slow_cold, both rule counts were zero, and LVS refused the faulty copy.
 
-After the redraw of the collectors and the supply couplings, `signoff run signoff/olidec_core.toml` gave a core of 139,788 um², no DRC error, an LVS match, both rule counts zero and the faulty copy refused. core_transfer read 0.197% at slow_cold and 0.137% at fast_hot, and at tt its power-up stalled (the last row of the table below), so the row stands open.
+After the redraw of the collectors and the supply couplings, `signoff run signoff/olidec_core.toml` gave a core of 139,788 um², no DRC error, an LVS match, both rule counts zero and the faulty copy refused. core_transfer first stalled at tt (the last row of the table below). With the fixture's tail sink faded, the same run passed every row.
 
 Every bench of signoff/olidec.toml simulates the extracted core inside the schematic chain. The extraction is capacitance only. scripts/merge_units.tcl merges the extraction's parallel one-finger units back into multi-finger devices, leaves out the dummies and keeps every capacitor, and `make extracted` writes the result that signoff/olidec.toml names as the core's extracted netlist. At tt the levels bench took 51, 47 and 43 s for its three runs with the units one by one, and 11, 15 and 13 s merged, with the same figures to five digits (signoff sim of levels at tt, while writing this note).
 
@@ -114,9 +114,9 @@ Attempt 1 had every analog net of the bus between shields, and its recovery was 
 | The core bench found a singular matrix | its code nodes lead and step were the port lines LEAD and the like, since ngspice ignores case | the code nodes are named lead_code, step_code and chord_code |
 | The core bench's power-up stalled in the quad at k = 64 | the ideal return sink pulled RET 6 V below AVSS while AVDD was still low | the return sink fades within 0.05 V of AVSS, as the chord source's NMOS branch does |
 | The chain's benches ran five times slower on the extracted core | the extraction lists about 1,600 units one by one | scripts/merge_units.tcl, tested in tests/test_merge.tcl |
-| dnl missed its limit at every corner (0.54 to 0.65 steps, from chord 1 step 15 to step 14 in the negative sign) | with the extracted core a word at the lowest chords settles more slowly, so the 1 us slot after a chord change read chord 1 step 15 0.17 mV short at tt | the DNL sweep holds a word that changes the chord or the sign for 3 us, and dnl then read 0.339 steps at slow_cold |
+| dnl missed its limit at every corner (0.54 to 0.65 steps, from chord 1 step 15 to step 14 in the negative sign) | with the extracted core a word at the lowest chords settles more slowly, so the 1 us slot after a chord change read chord 1 step 15 0.17 mV short at tt | the DNL sweep held a word that changes the chord or the sign for 3 us, and dnl then read 0.339 steps at slow_cold, until the redraw below removed the cause |
 
 | The settling after a chord change at the lowest chords was slower than on the schematic (R26), and dnl read about 0.5 steps at slow_cold with 1 us holds | collector_n carried 315 fF, mostly from a Metal4 track in every grid channel 0.3 um from D2's and a Metal5 spine beside D2's, which the cascode charges at 7 nA | the collector wiring of the section above, down to 52 fF, and dnl read 0.141 steps |
 | dnl_hold_1us still missed at 0.172 steps (slow_cold) after the first redraw | collector_n still carried 63.6 fF, 39 fF of it to AVSS from its eight tracks, their shields and its spine | the grid rows share collector tracks in pairs, 1.5 um from their neighbours |
 | The 1 MHz supply rejection fell to 34.1 dB (R27) | AVDD's track lay beside the divider's nodes in every ratio row, the trim lines' tracks and spines beside D2's, and in the bus channel RET beside CN and SN and S beside SP | AVSS shields in the ratio and step rows, spine orders and the bus channel's order of the section above |
-| core_transfer stalled at tt after the redraw ('timestep too small' in the quad at k = 64, 0.3 or 1.9 us into the power-up) | the fixture's ideal tail pulls TAIL to -0.74 V while AVDD is at 0.64 V, so the collector-substrate junctions conduct, and the extracted capacitance decides where the HBTs stall | open: a tail sink that fades within 0.05 V of AVSS, as the return's does, ran all six points at every corner in a scratch copy of the bench (largest error 0.175% at tt, 0.202% at slow_cold, 0.141% at fast_hot) |
+| core_transfer stalled at tt after the redraw ('timestep too small' in the quad at k = 64, 0.3 or 1.9 us into the power-up) | the fixture's ideal tail pulled TAIL to -0.74 V while AVDD was at 0.64 V, so the collector-substrate junctions conducted, and the extracted capacitance decided where the HBTs stalled | the tail sink of bench/core_fixture.inc fades within 0.05 V of AVSS, as the return's does, and `signoff run signoff/olidec_core.toml` then passed every row |
