@@ -15,35 +15,47 @@ XSOUTCUT out_cascode EARLY AVSS AVSS sg13_hv_nmos w=1u l=0.45u $ cuts the copy i
 XSFIXPASS IREF LATEB fix_cascode AVSS sg13_hv_nmos w=2u l=0.45u $ passes IREF, no DC current
 XSFIXCUT fix_cascode LATE AVSS AVSS sg13_hv_nmos w=1u l=0.45u $ cuts the trimmed reference in power-down
 
+* Upper cascode line
+XMUPPERIN upper_mirror in_gate AVSS AVSS sg13_hv_nmos w=150u l=6u ng=10 $ 5 uA, half the input diode
+XCUPPERIN upper_pgate out_cascode upper_mirror AVSS sg13_hv_nmos w=100u l=1u ng=10 $ cascode, cut with the copy into IBOUT
+XMUPPERDIODE upper_pgate upper_pgate AVDD AVDD sg13_hv_pmos w=40u l=2u ng=4 $ 5 uA, moderate inversion
+XMUPPERCOPY upper_gate upper_pgate AVDD AVDD sg13_hv_pmos w=40u l=2u ng=4 $ 5 uA into the line
+XMUPPERGATE upper_gate upper_gate upper_level AVSS sg13_hv_nmos w=100u l=1u ng=10 $ diode at 50 nA/um like the upper cascodes
+XRUPPER upper_level AVSS AVSS rppd w=0.5u l=480u b=0 $ 240 kOhm, 1.2 V at 5 uA
+
 * Constant copy out of IBOUT
 XMOUT out_drain in_gate AVSS AVSS sg13_hv_nmos w=300u l=6u ng=20 $ 10 uA copy
-XCOUT IBOUT out_cascode out_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 $ cascode
+XCOUT out_lower out_cascode out_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 $ cascode
+XCOUTUPPER IBOUT upper_gate out_lower AVSS sg13_hv_nmos w=200u l=1u ng=20 $ upper cascode, holds XCOUT near 1.2 V
 
 * Fixed part of the trimmed reference, 8.72 uA
 XMFIX fix_drain in_gate AVSS AVSS sg13_hv_nmos w=261.6u l=6u ng=16 $ 8.72 uA, gain at GT = -16
-XCFIX sum_cascode fix_cascode fix_drain AVSS sg13_hv_nmos w=174.4u l=1u ng=16 $ cascode
+XCFIX sum_lower fix_cascode fix_drain AVSS sg13_hv_nmos w=174.4u l=1u ng=16 $ cascode
 
 * Gain trim cells of 0.08 uA steps, offset binary
 XMTRIM0 trim0_drain in_gate AVSS AVSS sg13_hv_nmos w=2.4u l=6u $ 0.08 uA step
 XCTRIM0 trim0_steer fix_cascode trim0_drain AVSS sg13_hv_nmos w=4.8u l=1u $ cascode
-XSTRIM0ON sum_cascode GT0 trim0_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT0 is high
+XSTRIM0ON sum_lower GT0 trim0_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT0 is high
 XSTRIM0OFF AVDD GT0B trim0_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
 XMTRIM1 trim1_drain in_gate AVSS AVSS sg13_hv_nmos w=4.8u l=6u $ 0.16 uA step
 XCTRIM1 trim1_steer fix_cascode trim1_drain AVSS sg13_hv_nmos w=9.6u l=1u $ cascode
-XSTRIM1ON sum_cascode GT1 trim1_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT1 is high
+XSTRIM1ON sum_lower GT1 trim1_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT1 is high
 XSTRIM1OFF AVDD GT1B trim1_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
 XMTRIM2 trim2_drain in_gate AVSS AVSS sg13_hv_nmos w=9.6u l=6u $ 0.32 uA step
 XCTRIM2 trim2_steer fix_cascode trim2_drain AVSS sg13_hv_nmos w=19.2u l=1u $ cascode
-XSTRIM2ON sum_cascode GT2 trim2_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT2 is high
+XSTRIM2ON sum_lower GT2 trim2_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT2 is high
 XSTRIM2OFF AVDD GT2B trim2_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
 XMTRIM3 trim3_drain in_gate AVSS AVSS sg13_hv_nmos w=19.2u l=6u $ 0.64 uA step
 XCTRIM3 trim3_steer fix_cascode trim3_drain AVSS sg13_hv_nmos w=38.4u l=1u $ cascode
-XSTRIM3ON sum_cascode GT3 trim3_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT3 is high
+XSTRIM3ON sum_lower GT3 trim3_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT3 is high
 XSTRIM3OFF AVDD GT3B trim3_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
 XMTRIM4 trim4_drain in_gate AVSS AVSS sg13_hv_nmos w=38.4u l=6u $ 1.28 uA step
 XCTRIM4 trim4_steer fix_cascode trim4_drain AVSS sg13_hv_nmos w=76.8u l=1u $ cascode
-XSTRIM4ON sum_cascode GT4B trim4_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT4B is high
+XSTRIM4ON sum_lower GT4B trim4_steer AVSS sg13_hv_nmos w=1u l=0.45u $ adds the step when GT4B is high
 XSTRIM4OFF AVDD GT4 trim4_steer AVSS sg13_hv_nmos w=1u l=0.45u $ dumps the step otherwise
+
+* Upper cascode of the trimmed reference
+XCSUMUPPER sum_cascode upper_gate sum_lower AVSS sg13_hv_nmos w=200u l=1u ng=20 $ 10 uA at 50 nA/um, holds the lower cascodes near 1.2 V
 
 * Trimmed reference sum, PMOS diode
 XRSUM sum_gate sum_cascode AVSS rppd w=0.5u l=40u b=0 $ sets the PMOS mirror drain near 0.2 V below AVDD
@@ -163,6 +175,7 @@ XSSUBRETURNOFF AVDD SUBB subreturn_steer AVSS sg13_hv_nmos w=0.5u l=0.45u $ dump
 
 * Power-down
 XSSUMCUT sum_gate LATEB AVDD AVDD sg13_hv_pmos w=1u l=0.45u $ cuts the sum diode and its copies, the copy gate follows through XRCOPY
+XSUPPERCUT upper_pgate EARLYB AVDD AVDD sg13_hv_pmos w=1u l=0.45u $ cuts the upper cascode line
 XSUNITCUT unit_gate LATE AVSS AVSS sg13_hv_nmos w=1u l=0.45u $ cuts every chord branch
 XSRAILCUT rail_gate LATE AVSS AVSS sg13_hv_nmos w=1u l=0.45u $ turns the rail follower off
 XSRETURNCUT RET LATEB AVDD AVDD sg13_hv_pmos w=1u l=0.45u $ cuts the return mirror in the core

@@ -44,17 +44,34 @@ emit "XSOUTCUT out_cascode EARLY AVSS AVSS sg13_hv_nmos w=1u l=0.45u \$ cuts the
 emit "XSFIXPASS IREF LATEB fix_cascode AVSS sg13_hv_nmos w=2u l=0.45u \$ passes IREF, no DC current"
 emit "XSFIXCUT fix_cascode LATE AVSS AVSS sg13_hv_nmos w=1u l=0.45u \$ cuts the trimmed reference in power-down"
 
+# Add the upper cascode line
+# A PMOS mirror hangs the reference's drains below AVDD, so a single NMOS cascode would stand
+# most of the supply. At 2.4 to 2.6 V its impact ionization passed 0.2% of its current to the
+# bulk at fast_hot, rising 74 nA/V with AVDD, and the PMOS mirror counted it as reference.
+# Upper cascodes from this line hold the lower cascodes' drains near I R, about 1.2 V above
+# AVSS, where the current flows through a diode at the upper cascodes' density. The line
+# follows IREF only, so it has no zero-current state, and it wakes with EARLY.
+emit ""
+emit "* Upper cascode line"
+emit "XMUPPERIN upper_mirror in_gate AVSS AVSS sg13_hv_nmos w=150u l=6u ng=10 \$ 5 uA, half the input diode"
+emit "XCUPPERIN upper_pgate out_cascode upper_mirror AVSS sg13_hv_nmos w=100u l=1u ng=10 \$ cascode, cut with the copy into IBOUT"
+emit "XMUPPERDIODE upper_pgate upper_pgate AVDD AVDD sg13_hv_pmos w=40u l=2u ng=4 \$ 5 uA, moderate inversion"
+emit "XMUPPERCOPY upper_gate upper_pgate AVDD AVDD sg13_hv_pmos w=40u l=2u ng=4 \$ 5 uA into the line"
+emit "XMUPPERGATE upper_gate upper_gate upper_level AVSS sg13_hv_nmos w=100u l=1u ng=10 \$ diode at 50 nA/um like the upper cascodes"
+emit "XRUPPER upper_level AVSS AVSS rppd w=0.5u l=480u b=0 \$ 240 kOhm, 1.2 V at 5 uA"
+
 # Add the output copy
 emit ""
 emit "* Constant copy out of IBOUT"
 emit "XMOUT out_drain in_gate AVSS AVSS sg13_hv_nmos w=300u l=6u ng=20 \$ 10 uA copy"
-emit "XCOUT IBOUT out_cascode out_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 \$ cascode"
+emit "XCOUT out_lower out_cascode out_drain AVSS sg13_hv_nmos w=200u l=1u ng=20 \$ cascode"
+emit "XCOUTUPPER IBOUT upper_gate out_lower AVSS sg13_hv_nmos w=200u l=1u ng=20 \$ upper cascode, holds XCOUT near 1.2 V"
 
 # Add the fixed part
 emit ""
 emit "* Fixed part of the trimmed reference, 8.72 uA"
 emit "XMFIX fix_drain in_gate AVSS AVSS sg13_hv_nmos w=261.6u l=6u ng=16 \$ 8.72 uA, gain at GT = -16"
-emit "XCFIX sum_cascode fix_cascode fix_drain AVSS sg13_hv_nmos w=174.4u l=1u ng=16 \$ cascode"
+emit "XCFIX sum_lower fix_cascode fix_drain AVSS sg13_hv_nmos w=174.4u l=1u ng=16 \$ cascode"
 
 # Add the gain trim cells
 # Bit 4 adds its step on GT4B, which turns the two's complement code into offset binary.
@@ -66,9 +83,14 @@ foreach {bit weight on off} {0 1 GT0 GT0B 1 2 GT1 GT1B 2 4 GT2 GT2B 3 8 GT3 GT3B
     set width [expr {2.4 * $weight}]
     emit "XMTRIM$bit trim${bit}_drain in_gate AVSS AVSS sg13_hv_nmos w=[format %g $width]u l=6u \$ [format %g [expr {0.08 * $weight}]] uA step"
     emit "XCTRIM$bit trim${bit}_steer fix_cascode trim${bit}_drain AVSS sg13_hv_nmos w=[format %g [expr {2 * $width}]]u l=1u \$ cascode"
-    emit "XSTRIM${bit}ON sum_cascode $on trim${bit}_steer AVSS sg13_hv_nmos w=1u l=0.45u \$ adds the step when $on is high"
+    emit "XSTRIM${bit}ON sum_lower $on trim${bit}_steer AVSS sg13_hv_nmos w=1u l=0.45u \$ adds the step when $on is high"
     emit "XSTRIM${bit}OFF AVDD $off trim${bit}_steer AVSS sg13_hv_nmos w=1u l=0.45u \$ dumps the step otherwise"
 }
+
+# Add the sum's upper cascode
+emit ""
+emit "* Upper cascode of the trimmed reference"
+emit "XCSUMUPPER sum_cascode upper_gate sum_lower AVSS sg13_hv_nmos w=200u l=1u ng=20 \$ 10 uA at 50 nA/um, holds the lower cascodes near 1.2 V"
 
 # Add the sum diode
 emit ""
@@ -175,6 +197,7 @@ foreach {label target} {SUBTRACT SUBTRACT SUBRETURN RET} {
 emit ""
 emit "* Power-down"
 emit "XSSUMCUT sum_gate LATEB AVDD AVDD sg13_hv_pmos w=1u l=0.45u \$ cuts the sum diode and its copies, the copy gate follows through XRCOPY"
+emit "XSUPPERCUT upper_pgate EARLYB AVDD AVDD sg13_hv_pmos w=1u l=0.45u \$ cuts the upper cascode line"
 emit "XSUNITCUT unit_gate LATE AVSS AVSS sg13_hv_nmos w=1u l=0.45u \$ cuts every chord branch"
 emit "XSRAILCUT rail_gate LATE AVSS AVSS sg13_hv_nmos w=1u l=0.45u \$ turns the rail follower off"
 emit "XSRETURNCUT RET LATEB AVDD AVDD sg13_hv_pmos w=1u l=0.45u \$ cuts the return mirror in the core"

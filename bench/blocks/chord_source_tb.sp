@@ -28,6 +28,12 @@
 * 1.5%, so that the two mu-law zero words lie within half a chord-0 step of each other.
 * subtract_return_error_pct: the return with the subtraction on, less the tail, against the sink,
 * within 1%, the common-mode current that is left at the drains.
+* sum_avalanche_na: drain-to-bulk current of the upper cascode whose drain is the sum diode, at
+* most 1 nA, a tenth of a thousandth of the reference. Impact ionization makes it, and the sum
+* diode counts it as reference.
+* sum_avalanche_slope_na_per_v: its change per volt of AVDD from 0.05 V below to 0.05 V above the
+* corner's supply, at most 1 nA/V, which alone would leave 80 dB of supply rejection.
+* out_avalanche_na: the same current of the upper cascode into IBOUT, for information.
 * pd_supply_na: the block's AVDD current in power-down, with IREF still flowing into its diode,
 * at most 100 nA at tt.
 * pd_tail_switch_kohm: resistance of the switch that joins the tail to the emitter node in
@@ -149,12 +155,33 @@ let sink = 0
 let return_subtract = 0
 let pd_supply = 0
 let pd_tail = 0
+let avalanche_low = 0
+let avalanche = 0
+let avalanche_high = 0
+let avalanche_out = 0
 
 * Supply of the corner
 op
 let vdd = v(avdd)
 let reference = i(vrefsense)
+let avalanche = @n.xdut.xcsumupper.nsg13_hv_nmos[iavl]
+let avalanche_out = @n.xdut.xcoutupper.nsg13_hv_nmos[iavl]
 destroy all
+
+* Avalanche current 0.05 V either side of the supply
+* The return and IBOUT sources hang from AVDD and follow it.
+echo "chord_source_tb: supply 0.05 V low and high"
+let supply_low = vdd - 0.05
+let supply_high = vdd + 0.05
+alter vavdd dc = supply_low
+op
+let avalanche_low = @n.xdut.xcsumupper.nsg13_hv_nmos[iavl]
+destroy all
+alter vavdd dc = supply_high
+op
+let avalanche_high = @n.xdut.xcsumupper.nsg13_hv_nmos[iavl]
+destroy all
+alter vavdd dc = vdd
 
 * Sweep the chord weights at two tail voltages
 * Ratios are taken against k = 1 at 0.5 V.
@@ -299,12 +326,16 @@ if bad_points = 0
   let subtract_return_error_pct = 100*(return_subtract/sink - 1)
   let pd_supply_na = 1e9*pd_supply
   let pd_tail_switch_kohm = 1e-3*pd_tail
+  let sum_avalanche_na = 1e9*avalanche
+  let sum_avalanche_slope_na_per_v = 1e9*(avalanche_high - avalanche_low)/0.1
+  let out_avalanche_na = 1e9*avalanche_out
   print switch_rail_v unit_ua unit_error_pct
   print ratio_error_k2_pct ratio_error_k4_pct ratio_error_k8_pct ratio_error_k16_pct ratio_error_k32_pct ratio_error_k64_pct
   print return_error_max_pct tail_drop_k64_pct vds_margin_mirror_k64_v vds_margin_cascode_k64_v
   print steer_idle_v steer_selected_v steer_idle_above_tail_v steer_replica_v
   print gain_trim_error_m16_pct gain_trim_error_p15_pct supply_k1_ua supply_k64_ua
   print half_unit_error_pct subtract_error_pct subtract_return_error_pct pd_supply_na pd_tail_switch_kohm
+  print sum_avalanche_na sum_avalanche_slope_na_per_v out_avalanche_na
 else
   echo "chord_source_tb: an operating point left its intended state, no figures"
 end

@@ -15,6 +15,34 @@ At fast_hot the supply rejection bench's operating point does not hold to the no
 ## Operating points of the whole chain at fast_hot
 From a power-up transient's node voltages the whole chain's operating point converges at once at tt and slow_cold, and at fast_hot it does not: Newton's iteration from that nodeset, or even from the exact operating point written back as a nodeset, cycles until ngspice gives up, and its gmin stepping fails before source stepping completes. More iterations (itl1 of 2000), a larger gmin, rshunt, looser tolerances and self-heating off were tried on the stability bench's deck at fast_hot, and none converged directly. The stability and supply rejection benches therefore skip gmin stepping (option gminsteps=0), so that source stepping follows a failed iteration at once, in 20 s an operating point against 42 s with gmin stepping tried first. ngspice runs one operating point before each of the stability bench's four AC analyses. Each bench checks that the stepped operating point's output lies within 1 mV of the powered-up level, and the transient fallback fails a bench.
 
+The failure lies in the quad's npn13G2 that carry the least current, under the kit's hbt_bcs parameters at 85 C, and it stays. The supply rejection deck was run by hand at fast_hot at chord 7 step 15 and at chord 0 step 0 with Newton's iteration alone (`optran 1 0 0 0 0 0` with gminsteps=0 and srcsteps=0), each variant from its own power-up nodeset. After a failed run ngspice's node table shows every node of the nodeset unchanged to six digits between the last two iterates, so the iteration cycles inside device state that the table does not list, and looser tolerances cannot end it. The corner's parts were then set back to their typical values one at a time.
+
+| Variant at fast_hot, chord 7 step 15 | Newton from the nodeset |
+|---|---|
+| as signed off (ff, 85 C, bcs passives and HBTs, 3.6 V) | fails after 100 iterations, 9.7 s |
+| the same at 3.3 V | fails |
+| 27 C | converges, 40 iterations, 2.1 s |
+| tt MOS, typical passives and HBTs, 85 C | converges, 37 iterations |
+| typical resistors only | fails |
+| typical HBTs only | converges, 36 iterations, 2.1 s |
+| typical HBT parameters in the 16 D2 diodes alone | converges, 36 iterations, 2.2 s |
+| typical HBT parameters in the D1 diodes, or in either half of the pair | fails |
+| bcs saturation and base currents only in the D2 diodes, or bcs emitter resistance only, or bcs base and collector resistances only | converges |
+| every bcs factor in the D2 diodes | fails |
+| impact ionization off in every MOS model (a1o = 0) | fails after 100 iterations |
+| abstol 1e-9, reltol 1e-2, vntol 1e-3, all three at once, gmin 1e-10 or 1e-9, pivrel 1e-2, pivtol 1e-15 | fails |
+| itl1 of 1000 | fails after 1000 iterations, 108 s |
+| KLU | refuses a nodeset on an element that its matrix lacks |
+
+| Variant at fast_hot, chord 0 step 0 | Newton from the nodeset |
+|---|---|
+| as signed off | fails after 100 iterations, 11.5 s |
+| typical HBTs only | converges, 36 iterations, 2.9 s |
+| typical HBT parameters in both halves of the pair | converges, 36 iterations, 2.7 s |
+| typical HBT parameters in the D1 diodes, the D2 diodes, both diode sets, or one half of the pair | fails |
+
+Self-heating off in every npn13G2 (selft = 0) also failed at chord 6 step 15. At chord 7 step 15 the D2 diodes carry one of the 128 units of the diodes' current and stand 0.467 V, and at chord 0 step 0 the pair shares the smallest tail, so in each state the devices that block Newton are those at the lowest current. That is the multiplier as designed, not a circuit fault. The reference's avalanche current of doc/notes/chord_source.md is not the cause either: the decks fail with the reference's upper cascodes in place and with impact ionization off in every MOS. Node voltages of the VBIC and PSP devices' internal nodes cannot be given as a nodeset, since ngspice reads the nodeset before it creates those nodes (it ignores all 5251 of them with a warning). No option of the deck made the operating point converge directly, so the benches keep source stepping. In `signoff sim signoff/olidec.toml psrr --corner fast_hot` each sign's deck took 69 s, in which ngspice steps the sources twice, once for the deck's own operating point and once before the AC analysis, while Newton alone converges in 2 to 3 s wherever it converges.
+
 ## A probe of a node that no longer exists
 When EMITTER and CN became ports of the core, the benches still probed v(xdut.xcore.emitter). ngspice took the name in a `.meas` expression as a new node, connected to nothing, and the chain bench stopped at its first time point with a singular matrix at that node. Every probe of the two nets now names the analog top's net, xdut.emitter and xdut.cn. A probe of a net inside a drawn cell must name a net that the extraction keeps, and a port of the core is named by its net in the level above.
 
