@@ -22,6 +22,7 @@ XMUPPERDIODE upper_pgate upper_pgate AVDD AVDD sg13_hv_pmos w=40u l=2u ng=4 $ 5 
 XMUPPERCOPY upper_gate upper_pgate AVDD AVDD sg13_hv_pmos w=40u l=2u ng=4 $ 5 uA into the line
 XMUPPERGATE upper_gate upper_gate upper_level AVSS sg13_hv_nmos w=100u l=1u ng=10 $ diode at 50 nA/um like the upper cascodes
 XRUPPER upper_level AVSS AVSS rppd w=0.5u l=480u b=0 $ 240 kOhm, 1.2 V at 5 uA
+XCUPPERHOLD upper_gate AVSS cap_cmim w=20u l=20u $ 0.6 pF, holds the line against the upper cascodes' gate-drain coupling
 
 * Constant copy out of IBOUT
 XMOUT out_drain in_gate AVSS AVSS sg13_hv_nmos w=300u l=6u ng=20 $ 10 uA copy

@@ -38,7 +38,7 @@ The block also holds the half units and the zero subtraction of mu-law (doc/note
 The PMOS sum diode holds sum_cascode about 0.86 V below AVDD, so the single NMOS cascodes of the trimmed reference (XCFIX and the gain trim cells) and of the copy into IBOUT (XCOUT) stood 2.4 to 2.6 V drain to source at 3.6 V. At fast_hot their impact ionization passed 0.2% of the fixed part's current from drain to bulk, rising steeply with AVDD. The sum diode counts that current as reference, so the unit current and the output moved 0.82% of their level per volt of AVDD, and the supply rejection at 3.4 kHz fell to 47.85 dB at half scale and 41.8 dB at full scale.
 
 ## Fix
-An upper NMOS cascode now stands between each of the two PMOS loads and the lower cascodes: XCSUMUPPER under the sum diode, which the fixed part and the trim cells' selecting switches feed at sum_lower, and XCOUTUPPER above XCOUT. Their gates come from a line that holds the lower cascodes' drains near 1.2 V above AVSS at every supply. A 5 uA copy of the input reference flows through a PMOS mirror into a diode at the upper cascodes' 50 nA/um and a 240 kOhm rppd. The upper cascodes' sources then sit at I R, which follows 1/R like every current of the chain, and the diode's VGS cancels theirs together with its body effect. The line follows IREF alone, so it has no zero-current state, and it wakes with EARLY through the copy's cascode on out_cascode, so the copy into IBOUT keeps its place in the wake sequence (doc/notes/power_down.md). A PMOS switch on EARLYB cuts the line's mirror in power-down. The line adds 10 uA of supply.
+An upper NMOS cascode now stands between each of the two PMOS loads and the lower cascodes: XCSUMUPPER under the sum diode, which the fixed part and the trim cells' selecting switches feed at sum_lower, and XCOUTUPPER above XCOUT. Their gates come from a line that holds the lower cascodes' drains near 1.2 V above AVSS at every supply. A 5 uA copy of the input reference flows through a PMOS mirror into a diode at the upper cascodes' 50 nA/um and a 240 kOhm rppd. The upper cascodes' sources then sit at I R, which follows 1/R like every current of the chain, and the diode's VGS cancels theirs together with its body effect. The line follows IREF alone, so it has no zero-current state, and it wakes with EARLY through the copy's cascode on out_cascode, so the copy into IBOUT keeps its place in the wake sequence (doc/notes/power_down.md). A PMOS switch on EARLYB cuts the line's mirror in power-down, and a 0.6 pF cmim holds the line against the upper cascodes' gate-drain coupling. The line adds 10 uA of supply.
 
 Each lower cascode now stands about 1 V, where it passes almost no drain-to-bulk current, and only the upper cascode's drain follows AVDD. At 3.0 V and slow_cold sum_cascode sits at 1.95 V, so the upper cascode keeps about 0.75 V. A trim cell that is not selected still dumps its step to AVDD with its cascode near 2.4 V, and its avalanche current goes to AVDD with it.
 
@@ -59,16 +59,16 @@ The supply rejection comes from the chain with the extracted core and the other 
 | Supply rejection, positive and negative sign | Before | After |
 |---|---|---|
 | 3.4 kHz, half scale, fast_hot | 47.85 dB, 47.85 dB | 71.75 dB, 71.38 dB |
-| 1 MHz, half scale, fast_hot | 34.36 dB, 34.68 dB | 34.33 dB, 34.58 dB |
+| 1 MHz, half scale, fast_hot | 34.36 dB, 34.68 dB | 34.29 dB, 34.54 dB |
 | 3.4 kHz, full scale, fast_hot | 41.83 dB, 41.83 dB | 66.08 dB, 65.91 dB |
-| 1 MHz, full scale, fast_hot | 27.84 dB, 28.35 dB | 27.89 dB, 28.38 dB |
-| 3.4 kHz, half scale, tt | 58.3 dB | 74.34 dB, 73.50 dB |
+| 1 MHz, full scale, fast_hot | 27.84 dB, 28.35 dB | 27.85 dB, 28.33 dB |
+| 3.4 kHz, half scale, tt | 58.3 dB | 74.34 dB, 73.51 dB |
 | 3.4 kHz, half scale, slow_cold | | 69.55 dB, 68.94 dB |
 | 3.4 kHz, full scale, tt | | 69.21 dB, 68.77 dB |
-| 1 MHz, full scale, tt | | 27.75 dB, 28.21 dB |
-| 3.4 kHz, full scale, slow_cold | | 64.25 dB, 63.92 dB |
-| 1 MHz, full scale, slow_cold | | 28.46 dB, 28.98 dB |
+| 1 MHz, full scale, tt | | 27.72 dB, 28.17 dB |
+| 3.4 kHz, full scale, slow_cold | | 64.26 dB, 63.92 dB |
+| 1 MHz, full scale, slow_cold | | 28.43 dB, 28.95 dB |
 
-The half-scale figures after the change come from `signoff sim signoff/olidec.toml psrr --corner fast_hot`, `--corner tt` and `--corner slow_cold`, which also read 34.04 and 34.23 dB at 1 MHz at tt and 34.87 and 35.04 dB at slow_cold. The figure before it at tt is the README's, from the sign-off run of version 91d4358, and those at fast_hot come from copies of the bench run by hand with the previous chord source in the same netlist. At full scale the 1 MHz rejection stays near 28 dB at every corner, below the 30 dB that the half-scale row asks, and the change does not move it at fast_hot.
+The half-scale figures after the change come from `signoff sim signoff/olidec.toml psrr --corner fast_hot`, `--corner tt` and `--corner slow_cold`, which also read 34.01 and 34.21 dB at 1 MHz at tt and 34.85 and 35.04 dB at slow_cold. The figure before it at tt is the README's, from the sign-off run of version 91d4358, and those at fast_hot come from copies of the bench run by hand with the previous chord source in the same netlist. At full scale the 1 MHz rejection stays near 28 dB at every corner, below the 30 dB that the half-scale row asks, and the change does not move it at fast_hot.
 
-The power-down bench (`signoff sim signoff/olidec.toml power_down`) keeps every row after the change. Its wake-up time reads 14.68 us at tt, 16.81 us at slow_cold and 12.84 us at fast_hot, and the same bench run by hand at slow_cold with the previous chord source in its netlist read 16.76 us. At slow_cold the transient stalled once with a timestep too small in a pair device of the quad at 34.4 us, as LATE wakes the trimmed reference, and bench::run's retry at reltol 1e-4 completed it, so that run took 2.2 minutes against 1.0 with the previous chord source. tt and fast_hot ran through at once.
+The power-down bench (`signoff sim signoff/olidec.toml power_down`) keeps every row after the change, with wake-up times of 14.67 us at tt, 16.81 us at slow_cold and 12.83 us at fast_hot. The same bench run by hand at slow_cold with the previous chord source in its netlist read 16.76 us. Without the line's hold capacitor the slow_cold transient stalled once with a timestep too small in a pair device of the quad at 34.4 us, as LATE wakes the trimmed reference, and took 2.2 minutes with bench::run's retry at reltol 1e-4. With it the run goes through at once in 51 s, against 60 s with the previous chord source.
