@@ -30,7 +30,7 @@ foreach {level position} $levels {
         if {$level eq "half"} {
             append analysis "wrdata ${name}_curve.txt rejection\n"
         }
-        set deck [bench::small_signal_deck "Olidec supply rejection, $level scale, $label sign" $word $avdd $dvdd $nodeset $analysis]
+        set deck [bench::small_signal_deck "Olidec supply rejection, $level scale, $label sign" $word $avdd $dvdd $nodeset $analysis probe]
         set values [bench::values [bench::run $name $deck 30]]
 
         # Check that the operating point is the powered-up state

@@ -72,3 +72,43 @@ case "the same lengths in the other order end at the same time" {
 } 26.0000
 case "a slot list of the wrong length fails" {bench::slot_ends 20e-6 3 {1e-6 1e-6}} {error: *2 slot lengths for 3 words}
 case "a garbled slot length fails" {bench::slot_ends 20e-6 2 {1e-6 1u}} {error: *not a time*}
+
+# Operating point probe
+proc with_settings {} {
+    foreach {name value} {SIGNOFF_HEADER h.spice SIGNOFF_NETLIST n.spice SIGNOFF_DVDD 1.2} {
+        if {[info exists ::env($name)]} {
+            error "test: $name is set already"
+        }
+        set ::env($name) $value
+    }
+}
+proc without_settings {} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DVDD} {
+        unset ::env($name)
+    }
+}
+proc probe_reading {} {
+    set folder [file join [pwd] build probe_case]
+    file mkdir $folder
+    set deck "* probe case\nVAVDD avdd 0 dc 3.3 ac 1\nR1 avdd outp 1k\nR2 outp 0 2k\nR3 avdd outn 2k\nR4 outn 0 1k\n"
+    append deck [bench::state_probe]
+    append deck ".control\nset num_threads=1\nac lin 1 1k 1k\nlet vod_op = mean(real(v(state_probe)))\nprint vod_op\n.endc\n.end\n"
+    set handle [open [file join $folder probe.sp] w]
+    puts $handle $deck
+    close $handle
+    set log [exec sh -c "cd '$folder' && ngspice -b probe.sp 2>&1"]
+    return [bench::value [bench::values $log] vod_op]
+}
+case "the probe gives a divider pair's 2.2 V less 1.1 V, not its AC value or the opposite sign" {near [probe_reading]} 1.1000
+case "a probe deck reads the state after its analysis" {
+    with_settings
+    set deck [bench::small_signal_deck title 0xD5 3.3 1.2 nodes.inc "ac dec 20 1k 10meg\n" probe]
+    without_settings
+    list [regexp {BSTATEPROBE} $deck] [regexp {\nop\n} $deck] [regexp {ac dec 20 1k 10meg\nlet vod_op = mean\(real\(v\(state_probe\)\)\)} $deck]
+} {1 0 1}
+case "an unknown state fails" {
+    with_settings
+    set refused [catch {bench::small_signal_deck title 0xD5 3.3 1.2 nodes.inc "" nokit} message]
+    without_settings
+    list $refused $message
+} {1 {bench: state 'nokit' is not op or probe}}

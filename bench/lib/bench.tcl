@@ -340,18 +340,43 @@ proc bench::settled_nodeset {name word avdd temp {top ""}} {
 }
 
 # Give a small-signal deck at one static word, started from a powered-up nodeset
-# AVDD carries a unit AC value. gmin stepping is skipped, as in the stability bench. The
-# control block runs the operating point, prints its output as vod_op for check_state, and
-# then runs the analysis lines given.
-proc bench::small_signal_deck {title word avdd dvdd nodeset analysis} {
+# AVDD carries a unit AC value. gmin stepping is skipped, as in the stability bench. With
+# the state "op" the control block runs the operating point and prints its output as vod_op
+# for check_state, then runs the analysis lines given, which must begin with an AC analysis
+# where the state is "probe".
+proc bench::small_signal_deck {title word avdd dvdd nodeset analysis {state op}} {
     set deck "* $title\n[preamble]\n"
     append deck [fixture $avdd $dvdd "dc $avdd ac 1"]
     append deck [static_lines $word]
     append deck ".include \"$nodeset\"\n"
     append deck ".option gminsteps=0\n"
-    append deck ".control\nset num_threads=1\nop\nlet vod_op = v(outp) - v(outn)\nprint vod_op\n"
-    append deck "$analysis.endc\n.end\n"
+    switch -- $state {
+        op {
+            append deck ".control\nset num_threads=1\nop\nlet vod_op = v(outp) - v(outn)\nprint vod_op\n"
+            append deck "$analysis.endc\n.end\n"
+        }
+        probe {
+            append deck [state_probe]
+            append deck ".control\nset num_threads=1\n$analysis"
+            append deck "let vod_op = mean(real(v(state_probe)))\nprint vod_op\n.endc\n.end\n"
+        }
+        default {
+            error "bench: state '$state' is not op or probe"
+        }
+    }
     return $deck
+}
+
+# Give a probe whose AC value is the differential output's operating point
+# ngspice runs the operating point again before each AC analysis, and where that operating
+# point steps its sources (fast_hot) each one costs about half a minute. The probe's
+# linearised product is vod_op times the unit AC value of its gain line, since the line's
+# DC value is zero, so the AC analysis gives the state for check_state without an op of its own.
+proc bench::state_probe {} {
+    set text "* operating point probe\n"
+    append text "VSTATEGAIN state_gain 0 dc 0 ac 1\n"
+    append text "BSTATEPROBE state_probe 0 V=(v(outp)-v(outn))*v(state_gain)\n"
+    return $text
 }
 
 # Check that an operating point's output is the powered-up level
