@@ -48,8 +48,6 @@ alter @v.@P.vbrn[acphase] = 180
 alter v.@P.vbrn ac = 0.5
 ac dec 20 10 1g
 let tv_dm = -(v(outp) - v(outn)) / (v(@P.feed_p) - v(@P.feed_n))
-let vod_op = mean(real(v(state_probe)))
-print vod_op
 
 echo "stab: differential current injection"
 alter v.@P.vbrp ac = 0
@@ -101,17 +99,15 @@ foreach {label sign chord step} {c0_pos 1 0 0  c0_neg 0 0 0  c7_pos 1 7 15  c7_n
     puts "stab: powering up at word [format 0x%02X $word] ($label)"
     lassign [bench::settled_nodeset stab_${label}_start $word $avdd $temp $top] nodeset settled
 
-    # Run the injections from the powered-up state
+    # Run the operating point from the powered-up state, then the injections
     # Where Newton's iteration from the nodeset cycles (fast_hot), gmin stepping fails as
-    # well, so it is skipped and source stepping follows at once. Each AC analysis runs its
-    # own operating point, so the state comes from the probe of the first one.
+    # well, so it is skipped and source stepping follows at once.
     set deck "* Olidec converter loop stability, $label\n[bench::preamble $top]\n"
     append deck [bench::fixture $avdd $dvdd]
     append deck [bench::static_lines $word]
     append deck ".include \"$nodeset\"\n"
     append deck ".option gminsteps=0\n"
-    append deck [bench::state_probe]
-    append deck ".control\nset num_threads=1\noption method=gear\n[loop_gain].endc\n.end\n"
+    append deck ".control\nset num_threads=1\noption method=gear\nop\nlet vod_op = v(outp) - v(outn)\nprint vod_op\n[loop_gain].endc\n.end\n"
     set values [bench::values [bench::run stab_$label $deck 30]]
     bench::check_state stab_$label [bench::value $values vod_op] $settled
 
