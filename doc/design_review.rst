@@ -199,11 +199,13 @@ covered by a bench or test of the project, whose figures stand in the README's r
        node: the minority collector, collector_n, whose extracted 315 fF its weak-inversion cascode charges at
        about 7 nA, with a time constant of 1.06 us against 0.22 us on the schematic core.
      - Missed dnl.
-     - A word that changes the chord or the sign holds 3 us in the DNL sweep, and so does every word of mu-law chord
-       0, whose half-unit tail leaves the minority side 3.9 nA. Less capacitance on the collector nets, or a higher
-       least current on the minority side, would remove the slow node, and waits for a redraw of the core. The
-       macro's sample period is 125 us.
-     - Rows ``dnl`` and ``mulaw_dnl`` at every corner on the extracted core.
+     - The core was redrawn (doc/notes/layout.md). The collector spines stand inside the quad's grid with the
+       cascodes over them, each pair of grid rows shares one collector track 1.5 um from its neighbours, and both
+       collectors are drawn alike, so collector_n fell from 315 to 52 fF and collector_p from 320 to 52 fF. The DNL
+       sweeps hold every word 1 us again, a chord or sign change included (mu-law chord 0 keeps 2 us until its
+       decode changes). With 1 us holds the old core read 0.646 steps at slow_cold and the redrawn core 0.141.
+     - Rows ``dnl``, ``mulaw_dnl`` and ``dnl_hold_1us`` (at most 0.15 step) at every corner, and row
+       ``collector_recovery`` of bench ``recovery`` at slow_cold (the output 1 us after 0x75 to 0x4A).
    * - R27
      - With the extracted core, the supply rejection at 1 MHz fell from 52.5 to about 34 dB in both signs. A trace at
        tt found nine couplings: AVDD and the static RTN lines, at AVDD when RT is zero, into the D2 side of the ratio
@@ -211,10 +213,19 @@ covered by a bench or test of the project, whose figures stand in the README's r
        in the trimmed reference's NMOS cascodes XCFIX and XCTRIM4, which stand 2.4 to 2.6 V, and chord 7 step 15
        gives 41.8 dB there, below the 46 dB of the half-scale row.
      - Erodes the 30 dB margin, and full scale misses the level of the 3.4 kHz row.
-     - Not fixed yet. The shielding of the D2 side and the rerouting of RET and S wait for a redraw of the core,
-       and a reference cascode that does not stand most of the supply for a change of the chord source with its
-       layout. The rows, judged at half scale as the specification asks, hold with 4 dB and 1.9 dB to spare.
-     - Rows ``psrr_1m_pos``, ``psrr_1m_neg``, ``psrr_3k4_pos`` and ``psrr_3k4_neg`` on the extracted core.
+     - The redraw puts AVSS shields between AVDD's tracks and the ratio divider's and step DAC's branch nodes,
+       orders the spines and the bus channel so that AVDD, the trim lines, RET and S lie away from D1, D2, CN, SN
+       and SP, and shields D1, D2 and both buses in the channel. AVDD to the D2 side's remainder fell from 192 to
+       23 fF, RTN0B to d2 from 80 to 0.3 fF, RET to CN and SN from 78 to 0.2 fF and below, and S to SP from 85
+       to under 0.1 fF. The chord source's reference gained an upper NMOS cascode under the sum diode and over
+       the copy into IBOUT, biased from IREF, which holds every lower cascode near 1.1 V, so their impact
+       ionization fell from 19.4 nA to 0.03 pA at fast_hot (doc/notes/chord_source.md). The psrr bench reads
+       code zero and full scale as well as half scale. At 1 MHz the full-scale figure stays near 35 to 36 dB,
+       under the 40 dB stretch goal, after two layout attempts, and stands in signoff/pending.
+     - Rows ``psrr_1m_pos``, ``psrr_1m_neg``, ``psrr_3k4_pos`` and ``psrr_3k4_neg`` at half scale, and stretch rows
+       ``psrr_3k4_goal`` and ``psrr_1m_goal`` over the three levels and both signs, at every corner on the extracted
+       core. Figures ``sum_avalanche_na`` and ``sum_avalanche_slope_na_per_v`` of ``chord_source_block``. Row
+       ``supply_noise`` for a switching supply, at every corner.
    * - R28
      - Once the whole macro is the drawn leaf, a merge that joined a position's 16 npn13G2 into one would raise the
        quad's ratio error from 5% to about 20% sigma, and a third of the dice would need an RT code outside its range.

@@ -43,6 +43,9 @@ The failure lies in the quad's npn13G2 that carry the least current, under the k
 
 Self-heating off in every npn13G2 (selft = 0) also failed at chord 6 step 15. At chord 7 step 15 the D2 diodes carry one of the 128 units of the diodes' current and stand 0.467 V, and at chord 0 step 0 the pair shares the smallest tail, so in each state the devices that block Newton are those at the lowest current. That is the multiplier as designed, not a circuit fault. The reference's avalanche current of doc/notes/chord_source.md is not the cause either: the decks fail with the reference's upper cascodes in place and with impact ionization off in every MOS. Node voltages of the VBIC and PSP devices' internal nodes cannot be given as a nodeset, since ngspice reads the nodeset before it creates those nodes (it ignores all 5251 of them with a warning). No option of the deck made the operating point converge directly, so the benches keep source stepping. In `signoff sim signoff/olidec.toml psrr --corner fast_hot` each sign's deck took 69 s, in which ngspice steps the sources twice, once for the deck's own operating point and once before the AC analysis, while Newton alone converges in 2 to 3 s wherever it converges.
 
+## One operating point for each supply rejection deck
+ngspice runs the operating point again before an AC analysis, so a deck that ran its own `op` to check the state stepped its sources twice at fast_hot. The supply rejection decks now carry a probe instead (bench::state_probe), a behavioural source whose output is the differential output times a line that is 0 V in DC and 1 in AC. Its AC value is then the operating point's differential output, which bench::check_state compares with the powered-up level, and the deck runs no `op` of its own. At fast_hot the deck psrr_pos took 24 s against 41 s with the same figures to every printed digit (the deck of `signoff sim signoff/olidec.toml psrr --corner fast_hot` run by hand both ways), and the whole bench took 3.6 minutes against 5.1. The stability bench keeps its explicit `op`. With the probe there, the source stepping of its state c0_neg at fast_hot ran for more than 10 minutes before it was stopped, against 2.3 minutes for the same deck without the probe, so the probe is used only where it was run at every corner.
+
 ## A probe of a node that no longer exists
 When EMITTER and CN became ports of the core, the benches still probed v(xdut.xcore.emitter). ngspice took the name in a `.meas` expression as a new node, connected to nothing, and the chain bench stopped at its first time point with a singular matrix at that node. Every probe of the two nets now names the analog top's net, xdut.emitter and xdut.cn. A probe of a net inside a drawn cell must name a net that the extraction keeps, and a port of the core is named by its net in the level above.
 

@@ -8,6 +8,7 @@ The static pin PD powers the analog chain down. PD is not registered, because th
 |---|---|---|---|---|
 | chord source | out_cascode | pass from IREF, pull-down | EARLY | cuts the reference copy into the bias block |
 | chord source | fix_cascode | pass from IREF, pull-down | LATE | cuts the trimmed reference, the fixed part and the gain trim cells |
+| chord source | upper_pgate | PMOS to AVDD | EARLY | cuts the upper cascode line of the trimmed reference and of the copy into IBOUT, which wakes with EARLY through out_cascode |
 | chord source | sum_gate | PMOS to AVDD | LATE | cuts the sum diode, its copy and the switch rail's source, the filtered copy gate following through its resistor |
 | chord source | unit_gate | NMOS to AVSS | LATE | cuts every chord branch, the half units and the subtraction |
 | chord source | rail_gate | NMOS to AVSS | LATE | turns the switch rail's follower off |
@@ -37,7 +38,7 @@ The plan had the tail switch open with the chord source. The circuit showed that
 
 ## Results
 
-The bench power_down (bench/power_down.tcl) ramps AVDD over 5 us with PD high, so that the chain starts from the discharged state that a long power-down ends in, drops PD at 30 us, and raises it again at 60 us, at the largest positive word 0xAA. An operating point cannot stand in for the long power-down, because ngspice meets NaN in the npn13G2 self-heating at zero current there. The figures below come from `signoff sim signoff/olidec.toml power_down` at each corner, on the schematic chain with the extracted core.
+The bench power_down (bench/power_down.tcl) ramps AVDD over 5 us with PD high, so that the chain starts from the discharged state that a long power-down ends in, drops PD at 30 us, and raises it again at 60 us, at the largest positive word 0xAA. An operating point cannot stand in for the long power-down, because ngspice meets NaN in the npn13G2 self-heating at zero current there. The figures below come from `signoff sim signoff/olidec.toml power_down` at each corner, on the schematic chain with the extracted core, before the chord source's upper cascode line was added. With it the same runs read wake-up times of 14.67 us at tt, 16.81 us at slow_cold and 12.83 us at fast_hot, and every row of the table was still met (doc/notes/chord_source.md).
 
 | Figure | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
