@@ -23,7 +23,8 @@ set model_readings [model::run $program $parameter_file $entries]
 
 # Transistors at the same endpoints and trims
 puts "model: the transistor chain at the same endpoints"
-set transistor_readings [bench::sweep model_chain $words [dict get $corner avdd] [dict get $corner temp] $comparison_trims 1.6e-6]
+set transistor_readings [bench::sweep model_chain $words [dict get $corner avdd] [dict get $corner temp] $comparison_trims \
+    [bench::endpoint_slots $words]]
 
 lassign [model_fit::worst_difference $model_readings $transistor_readings] worst worst_word
 foreach word $words {

@@ -100,13 +100,11 @@ foreach {label sign chord step} {c0_pos 1 0 0  c0_neg 0 0 0  c7_pos 1 7 15  c7_n
     lassign [bench::settled_nodeset stab_${label}_start $word $avdd $temp $top] nodeset settled
 
     # Run the operating point from the powered-up state, then the injections
-    # Where Newton's iteration from the nodeset cycles (fast_hot), gmin stepping fails as
-    # well, so it is skipped and source stepping follows at once.
     set deck "* Olidec converter loop stability, $label\n[bench::preamble $top]\n"
     append deck [bench::fixture $avdd $dvdd]
     append deck [bench::static_lines $word]
     append deck ".include \"$nodeset\"\n"
-    append deck ".option gminsteps=0\n"
+    append deck [bench::operating_point_options]
     append deck ".control\nset num_threads=1\noption method=gear\nop\nlet vod_op = v(outp) - v(outn)\nprint vod_op\n[loop_gain].endc\n.end\n"
     set values [bench::values [bench::run stab_$label $deck 30]]
     bench::check_state stab_$label [bench::value $values vod_op] $settled

@@ -25,10 +25,11 @@ set trims [dict create gain $gain_code offset $offset_code ratio $ratio_code]
 
 # Measure the 32 endpoints of the law at the corner with the trims held
 # The A-law trim serves mu-law as it is. In level order the largest step is 0.47 V inside
-# chord 7, settled in the 1.6 us slot.
+# chord 7, settled in its 1.6 us slot.
 puts "trim: measuring the endpoints of $law at [dict get $corner name]"
-set endpoints [bench::sweep trim_endpoints [bench::by_level [${law}::endpoints] $law] [dict get $corner avdd] \
-    [dict get $corner temp] [dict merge $trims [dict create law $law]] 1.6e-6]
+set words [bench::by_level [${law}::endpoints] $law]
+set endpoints [bench::sweep trim_endpoints $words [dict get $corner avdd] \
+    [dict get $corner temp] [dict merge $trims [dict create law $law]] [bench::endpoint_slots $words $law]]
 lassign [measure::worst_endpoint $endpoints 0.015 $law] worst worst_word
 lassign [measure::worst_endpoint $endpoints 0.01 $law] worst_1pct
 set zero [measure::code_zero $endpoints $law]

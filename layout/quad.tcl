@@ -22,11 +22,13 @@ set dummy {npn {C AVSS B AVSS E AVSS T AVSS}}
 # two collector tracks side by side at one height. The two collector
 # spines stand inside the grid in the gaps beside its centre, mirrored, so
 # that both collector nets have the same length and the same neighbours.
-# The other tracks have D1 and D2 on either side of TAIL.
-set lower_plan {EMITTER 0.3 AVSS 0.3 D1 TAIL D2}
+# TAIL lies beside EMITTER and away from the bases, since D1 rises much
+# faster than D2 on waking at full scale, and a tail drawn beside D1
+# followed it and reverse biased Q4. D1 and D2 lie side by side.
+set lower_plan {TAIL 0.3 EMITTER 0.3 AVSS 0.3 D1 D2}
 set collector_plans {
-    {EMITTER 0.3 AVSS 1.5 COLLECTOR_P 1.5 COLLECTOR_N 1.5 D1 TAIL D2}
-    {EMITTER 0.3 AVSS 1.5 COLLECTOR_N 1.5 COLLECTOR_P 1.5 D1 TAIL D2}
+    {TAIL 0.3 EMITTER 0.3 AVSS 1.5 COLLECTOR_P 1.5 COLLECTOR_N 1.5 D1 D2}
+    {TAIL 0.3 EMITTER 0.3 AVSS 1.5 COLLECTOR_N 1.5 COLLECTOR_P 1.5 D1 D2}
 }
 set quad_x $next_x
 set grid_row [lrepeat 10 $dummy]
@@ -36,8 +38,8 @@ set spine_n [expr {([draw::unit_x $grid_row 5 $quad_x] + [draw::unit_x $grid_row
 draw::spine_at COLLECTOR_P $spine_p
 draw::spine_at COLLECTOR_N $spine_n
 
-# Keep the bases' spines apart, with the tail between them
-draw::spine_plan {AVSS 0.9 D1 0.9 TAIL 0.9 D2 0.9 EMITTER 0.9 IQUAD}
+# Keep the tail's spine beside the emitter's, away from the bases
+draw::spine_plan {AVSS 0.9 D1 0.9 D2 0.9 EMITTER 0.9 TAIL 0.9 IQUAD}
 draw::row $grid_row AVSS
 for {set row 0} {$row < 8} {incr row} {
     set units [list $dummy]

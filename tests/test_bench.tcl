@@ -74,8 +74,8 @@ case "a slot list of the wrong length fails" {bench::slot_ends 20e-6 3 {1e-6 1e-
 case "a garbled slot length fails" {bench::slot_ends 20e-6 2 {1e-6 1u}} {error: *not a time*}
 
 # Operating point probe
-proc with_settings {} {
-    foreach {name value} {SIGNOFF_HEADER h.spice SIGNOFF_NETLIST n.spice SIGNOFF_DVDD 1.2} {
+proc with_settings {{corner tt}} {
+    foreach {name value} [list SIGNOFF_HEADER h.spice SIGNOFF_NETLIST n.spice SIGNOFF_DVDD 1.2 SIGNOFF_CORNER $corner] {
         if {[info exists ::env($name)]} {
             error "test: $name is set already"
         }
@@ -83,7 +83,7 @@ proc with_settings {} {
     }
 }
 proc without_settings {} {
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DVDD} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DVDD SIGNOFF_CORNER} {
         unset ::env($name)
     }
 }
@@ -112,3 +112,35 @@ case "an unknown state fails" {
     without_settings
     list $refused $message
 } {1 {bench: state 'nokit' is not op or probe}}
+
+# Operating point options
+case "fast_hot goes straight to source stepping" {
+    with_settings fast_hot
+    set options [bench::operating_point_options]
+    without_settings
+    set options
+} ".option gminsteps=0 noopiter\n"
+case "tt keeps Newton's iteration" {
+    with_settings tt
+    set options [bench::operating_point_options]
+    without_settings
+    set options
+} ".option gminsteps=0\n"
+
+# Endpoint slots
+case "the 23 mV from chord 6 to chord 7 and chord 7's span hold 1.6 us" {
+    bench::endpoint_slots [list [alaw::encode 1 6 15] [alaw::encode 1 7 0] [alaw::encode 1 7 15]]
+} {1.6e-6 1.6e-6 1.6e-6}
+case "chord 1's boundary to chord 2 holds 1.2 us in either order" {
+    list [bench::endpoint_slots [list [alaw::encode 1 1 15] [alaw::encode 1 2 0]]] \
+        [bench::endpoint_slots [list [alaw::encode 1 2 0] [alaw::encode 1 1 15]]]
+} {{1.6e-6 1.2e-6} {1.6e-6 1.2e-6}}
+case "the sign change at code zero holds 1.2 us" {
+    bench::endpoint_slots [list [alaw::encode 0 0 0] [alaw::encode 1 0 0]]
+} {1.6e-6 1.2e-6}
+case "a span of fifteen steps of chord 6 holds 1.6 us" {
+    bench::endpoint_slots [list [alaw::encode 0 6 15] [alaw::encode 0 6 0]]
+} {1.6e-6 1.6e-6}
+case "a mu-law sweep takes the mu-law levels" {
+    bench::endpoint_slots [list [mulaw::encode 1 0 15] [mulaw::encode 1 1 0]] mulaw
+} {1.6e-6 1.2e-6}

@@ -340,7 +340,7 @@ proc bench::settled_nodeset {name word avdd temp {top ""}} {
 }
 
 # Give a small-signal deck at one static word, started from a powered-up nodeset
-# AVDD carries a unit AC value. gmin stepping is skipped, as in the stability bench. With
+# AVDD carries a unit AC value. With
 # the state "op" the control block runs the operating point and prints its output as vod_op
 # for check_state, then runs the analysis lines given, which must begin with an AC analysis
 # where the state is "probe".
@@ -349,7 +349,7 @@ proc bench::small_signal_deck {title word avdd dvdd nodeset analysis {state op}}
     append deck [fixture $avdd $dvdd "dc $avdd ac 1"]
     append deck [static_lines $word]
     append deck ".include \"$nodeset\"\n"
-    append deck ".option gminsteps=0\n"
+    append deck [operating_point_options]
     switch -- $state {
         op {
             append deck ".control\nset num_threads=1\nop\nlet vod_op = v(outp) - v(outn)\nprint vod_op\n"
@@ -365,6 +365,18 @@ proc bench::small_signal_deck {title word avdd dvdd nodeset analysis {state op}}
         }
     }
     return $deck
+}
+
+# Give the options of an operating point started from a powered-up nodeset
+# gmin stepping is skipped everywhere, since where Newton's iteration from the nodeset fails
+# gmin stepping fails as well. At fast_hot Newton's iteration from the nodeset never converges
+# (doc/notes/benches.md) and spends about 10 s failing, so there the operating point goes
+# straight to source stepping, which gives the same state.
+proc bench::operating_point_options {} {
+    if {[setting SIGNOFF_CORNER] eq "fast_hot"} {
+        return ".option gminsteps=0 noopiter\n"
+    }
+    return ".option gminsteps=0\n"
 }
 
 # Give a probe whose AC value is the differential output's operating point
@@ -393,6 +405,26 @@ proc bench::check_state {name found settled} {
 # for the largest step to settle.
 proc bench::sweep {name words avdd temp {trims {}} {slot 1.2e-6}} {
     return [dict get [stepped $name $words $avdd $temp $trims {} $slot] vod]
+}
+
+# Give each word of a level-ordered endpoint sweep its slot
+# A word within 16 mV of the previous one holds 1.2 us, and every other word, the first
+# included, holds 1.6 us, which the span of chord 7 needs. A step of 16 mV settles within
+# 0.03 mV in 1.0 us, where the reading's window starts, against an endpoint limit of at
+# least 1 mV.
+proc bench::endpoint_slots {words {law alaw}} {
+    set slots {}
+    set previous ""
+    foreach word $words {
+        set level [${law}::volts $word]
+        if {$previous ne "" && abs($level - $previous) <= 0.016} {
+            lappend slots 1.2e-6
+        } else {
+            lappend slots 1.6e-6
+        }
+        set previous $level
+    }
+    return $slots
 }
 
 # Sort words by their ideal level

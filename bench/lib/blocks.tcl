@@ -99,11 +99,13 @@ proc blocks::chord_parameters {corner} {
 
 # Measure the chord source's wake-up after power-down
 # The power-down sequencing drives the chord source from a PD step. Gives wake_delay, the time
-# from PD falling until the k = 64 tail stays within 0.5% of its settled current.
+# from PD falling until the k = 64 tail stays within 0.5% of its settled current. AVDD ramps
+# up over 5 us in power-down, since a supply stepped at the first time point stalled the
+# transient there at fast_hot with a gain trim cell of another size.
 proc blocks::wake_parameters {corner} {
     set avdd [dict get $corner avdd]
     set dvdd [bench::setting SIGNOFF_DVDD]
-    set deck "* Olidec model, chord source wake-up\n[bench::preamble]\nVAVDD AVDD 0 dc $avdd\nVDVDD DVDD 0 dc $dvdd\n[reference_lines]"
+    set deck "* Olidec model, chord source wake-up\n[bench::preamble]\nVAVDD AVDD 0 pwl(0 0 5u $avdd)\nVDVDD DVDD 0 dc $dvdd\n[reference_lines]"
     append deck "FREF AVDD IREF VREFSENSE 1\nRREF AVDD IREF 1G\n"
     foreach k {H 1 2 4 8 16 32} {
         append deck "EK$k K$k 0 SWITCH_RAIL 0 0\nEKB$k K${k}B 0 SWITCH_RAIL 0 1\n"

@@ -46,6 +46,12 @@ Self-heating off in every npn13G2 (selft = 0) also failed at chord 6 step 15. At
 ## One operating point for each supply rejection deck
 ngspice runs the operating point again before an AC analysis, so a deck that ran its own `op` to check the state stepped its sources twice at fast_hot. The supply rejection decks now carry a probe instead (bench::state_probe), a behavioural source whose output is the differential output times a line that is 0 V in DC and 1 in AC. Its AC value is then the operating point's differential output, which bench::check_state compares with the powered-up level, and the deck runs no `op` of its own. At fast_hot the deck psrr_pos took 24 s against 41 s with the same figures to every printed digit (the deck of `signoff sim signoff/olidec.toml psrr --corner fast_hot` run by hand both ways), and the whole bench took 3.6 minutes against 5.1. The stability bench keeps its explicit `op`. With the probe there, the source stepping of its state c0_neg at fast_hot ran for more than 10 minutes before it was stopped, against 2.3 minutes for the same deck without the probe, so the probe is used only where it was run at every corner.
 
+## A wake deck that stalled at its first time point
+The model's wake-up run (blocks::wake_parameters) stepped AVDD to the corner's supply at the first time point with PD high. With the planted fault of a gain trim cell of twice its size in the chord source, that deck stopped at fast_hot with a timestep too small at its initial time point at node iref, after both retries, so the fault check saw an error instead of a missed row. AVDD now ramps up over 5 us in power-down, 5 us before PD falls, and `signoff sim signoff/olidec.toml model --corner fast_hot` on a copy with the fault applied read 4.06% FS against the 0.5% limit.
+
+## Operating points that skip a Newton iteration that fails
+At fast_hot the decks of the stability and supply rejection benches go straight to source stepping (bench::operating_point_options, option noopiter), since Newton's iteration from the nodeset fails there after about 10 s. The stability bench's deck of state c0_neg at fast_hot took 79 s against 140 s, with every printed figure the same to seven digits (that deck run by hand both ways), and the whole stability bench at fast_hot took 334 s of simulation against 587 s in the clean-clone run before the change.
+
 ## A probe of a node that no longer exists
 When EMITTER and CN became ports of the core, the benches still probed v(xdut.xcore.emitter). ngspice took the name in a `.meas` expression as a new node, connected to nothing, and the chain bench stopped at its first time point with a singular matrix at that node. Every probe of the two nets now names the analog top's net, xdut.emitter and xdut.cn. A probe of a net inside a drawn cell must name a net that the extraction keeps, and a port of the core is named by its net in the level above.
 

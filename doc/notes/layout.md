@@ -121,4 +121,5 @@ The stretch goal psrr_1m_goal judges full scale too, where the figure is lower. 
 | The settling after a chord change at the lowest chords was slower than on the schematic (R26), and dnl read about 0.5 steps at slow_cold with 1 us holds | collector_n carried 315 fF, mostly from a Metal4 track in every grid channel 0.3 um from D2's and a Metal5 spine beside D2's, which the cascode charges at 7 nA | the collector wiring of the section above, down to 52 fF, and dnl read 0.141 steps |
 | dnl_hold_1us still missed at 0.172 steps (slow_cold) after the first redraw | collector_n still carried 63.6 fF, 39 fF of it to AVSS from its eight tracks, their shields and its spine | the grid rows share collector tracks in pairs, 1.5 um from their neighbours |
 | The 1 MHz supply rejection fell to 34.1 dB (R27) | AVDD's track lay beside the divider's nodes in every ratio row, the trim lines' tracks and spines beside D2's, and in the bus channel RET beside CN and SN and S beside SP | AVSS shields in the ratio and step rows, spine orders and the bus channel's order of the section above |
+| pd_stress_vbe read -15 mV at fast_hot in the first clean-clone run after the redraw (0.195 V before it), with Q4 reverse biased 1.5 us after PD falls at word 0xAA | on waking, D1 charges with 127 h and D2 with 1 h, the tail follows D1 through Q3, and the redraw had drawn TAIL between D1 and D2, 108 fF from D1, so the tail rose ahead of D2 | TAIL lies beside EMITTER and away from the bases, and D1 and D2 lie side by side (82 fF), which gave +1.3 mV at fast_hot, 0.133 V at tt and 0.168 V at slow_cold in `signoff sim signoff/olidec.toml power_down`; dnl at slow_cold moved from 0.141 to 0.147 steps with it |
 | core_transfer stalled at tt after the redraw ('timestep too small' in the quad at k = 64, 0.3 or 1.9 us into the power-up) | the fixture's ideal tail pulled TAIL to -0.74 V while AVDD was at 0.64 V, so the collector-substrate junctions conducted, and the extracted capacitance decided where the HBTs stalled | the tail sink of bench/core_fixture.inc fades within 0.05 V of AVSS, as the return's does, and `signoff run signoff/olidec_core.toml` then passed every row |

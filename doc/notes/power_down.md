@@ -38,7 +38,7 @@ The plan had the tail switch open with the chord source. The circuit showed that
 
 ## Results
 
-The bench power_down (bench/power_down.tcl) ramps AVDD over 5 us with PD high, so that the chain starts from the discharged state that a long power-down ends in, drops PD at 30 us, and raises it again at 60 us, at the largest positive word 0xAA. An operating point cannot stand in for the long power-down, because ngspice meets NaN in the npn13G2 self-heating at zero current there. The figures below come from `signoff sim signoff/olidec.toml power_down` at each corner, on the schematic chain with the extracted core, before the chord source's upper cascode line was added. With it the same runs read wake-up times of 14.67 us at tt, 16.81 us at slow_cold and 12.83 us at fast_hot, and every row of the table was still met (doc/notes/chord_source.md).
+The bench power_down (bench/power_down.tcl) ramps AVDD over 5 us with PD high, so that the chain starts from the discharged state that a long power-down ends in, drops PD at 30 us, and raises it again at 60 us, at the largest positive word 0xAA. An operating point cannot stand in for the long power-down, because ngspice meets NaN in the npn13G2 self-heating at zero current there. The figures below come from `signoff sim signoff/olidec.toml power_down` at each corner, on the schematic chain with the extracted core, before the chord source's upper cascode line was added. With it the same runs read wake-up times of 14.67 us at tt, 16.81 us at slow_cold and 12.83 us at fast_hot, and every row of the table was still met (doc/notes/chord_source.md). The redraw of the core (doc/notes/layout.md) then took the smallest VBE to 0.133 V at tt, 0.168 V at slow_cold and 0.0013 V at fast_hot, where Q4's base lags the tail for about 0.5 us after PD falls at word 0xAA. The row holds, with that small margin at fast_hot.
 
 | Figure | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|---|
