@@ -6,8 +6,9 @@ cases worked by hand from the plan, and their figures are hand estimates. R8 to 
 chain, which ran its sign-off on a clean clone, fitted its mismatch samples and looked at its waveforms. R16 to R20
 come from a review of the three-trim plan, and R21 to R25 from a review of the changed plan as built. R26 and R27
 are faults that the first sign-off with the extracted core found, and a later trace by simulation named their causes.
-R28 to R32 come from a review of the plan's modes (mu-law decoding and power-down) and of the drawn macro. Each is
-covered by a bench or test of the project, whose figures stand in the README's results table.
+R28 to R32 come from a review of the plan's modes (mu-law decoding and power-down) and of the drawn macro, and R36
+from the sign-off run of the modes as built. Each is covered by a bench or test of the project, whose figures stand
+in the README's results table.
 
 .. list-table::
    :header-rows: 1
@@ -203,7 +204,7 @@ covered by a bench or test of the project, whose figures stand in the README's r
        cascodes over them, each pair of grid rows shares one collector track 1.5 um from its neighbours, and both
        collectors are drawn alike, so collector_n fell from 315 to 52 fF and collector_p from 320 to 52 fF. The DNL
        sweeps hold every word 1 us again, a chord or sign change included (mu-law chord 0 keeps 2 us until its
-       decode changes). With 1 us holds the old core read 0.646 steps at slow_cold and the redrawn core 0.141.
+       decode changes). With 1 us holds the old core read 0.646 steps at slow_cold, and the redrawn core 0.147 there and 0.094 at tt in the clean-clone run of version ca748ef. Its recovery from 0x75 to 0x4A at slow_cold reads 0.025 mV 1 us after the change, against 0.169 mV before the redraw.
      - Rows ``dnl``, ``mulaw_dnl`` and ``dnl_hold_1us`` (at most 0.15 step) at every corner, and row
        ``collector_recovery`` of bench ``recovery`` at slow_cold (the output 1 us after 0x75 to 0x4A).
    * - R27
@@ -220,8 +221,11 @@ covered by a bench or test of the project, whose figures stand in the README's r
        to under 0.1 fF. The chord source's reference gained an upper NMOS cascode under the sum diode and over
        the copy into IBOUT, biased from IREF, which holds every lower cascode near 1.1 V, so their impact
        ionization fell from 19.4 nA to 0.03 pA at fast_hot (doc/notes/chord_source.md). The psrr bench reads
-       code zero and full scale as well as half scale. At 1 MHz the full-scale figure stays near 35 to 36 dB,
-       under the 40 dB stretch goal, after two layout attempts, and stands in signoff/pending.
+       code zero and full scale as well as half scale. In the clean-clone run of version ca748ef the half-scale
+       rows read at least 66.8 dB at 3.4 kHz and 38.2 dB at 1 MHz. At 1 MHz full scale reads 33.9 to 35.8 dB,
+       under the 40 dB stretch goal, after two layout attempts, and a copy of the netlist with every extracted
+       capacitor of the core removed still read 38.9 dB at tt, so the goal stands in signoff/pending for a
+       circuit change (doc/notes/layout.md).
      - Rows ``psrr_1m_pos``, ``psrr_1m_neg``, ``psrr_3k4_pos`` and ``psrr_3k4_neg`` at half scale, and stretch rows
        ``psrr_3k4_goal`` and ``psrr_1m_goal`` over the three levels and both signs, at every corner on the extracted
        core. Figures ``sum_avalanche_na`` and ``sum_avalanche_slope_na_per_v`` of ``chord_source_block``. Row
@@ -267,3 +271,15 @@ covered by a bench or test of the project, whose figures stand in the README's r
      - The sign is W[7] in both laws, and mu-law inverts the other seven bits.
      - ``tests/test_mulaw.tcl`` (0x80 to +4015.5 units, 0x00 to -4015.5, 0xFF and 0x7F to 0, 0xFE to +1),
        tb/olidec_reg_tb.sv and the logic bench over every word in both laws, and row ``mulaw_function``.
+   * - R36
+     - A clean clone's .ci/run of version 865520b on 8 cores took 28.2 minutes and 160 CPU-minutes, against 30
+       minutes and 150 CPU-minutes. The two DNL sweeps took 1210 and 1218 CPU-seconds with 3 us holds, and stab
+       854, most of it in source stepping at fast_hot.
+     - Over the CPU budget, and a machine of 2 cores would need about 80 minutes.
+     - The DNL sweeps hold 1 us after R26's fix. The fast_hot operating point was traced to the bcs HBT parameters
+       at 85 C in the quad's lowest-current npn13G2 (doc/notes/benches.md). No deck option made Newton's
+       iteration converge there, so the decks skip it and step the sources at once, and the supply rejection
+       decks read their state from a probe of the AC analysis instead of a second operating point. An endpoint
+       sweep holds a word 1.2 us after a step of 16 mV or less.
+     - The run's wall and CPU time in the README, 24.0 minutes and 142.6 CPU-minutes for version ca748ef, with
+       each bench's time in doc/notes/run_time.md.

@@ -15,38 +15,51 @@ The decoder multiplies two currents. A step DAC sets the position inside a chord
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` (`make test`) of version 91d4358, which took 26 minutes and 124 CPU-minutes on 8 cores and ended SIGNOFF PASS for both configurations. Every transistor row simulates the schematic chain with the extracted core inside it. The column "schematic core" gives the worst figure of the clean-clone run of version e65b2d5, the last before the core was drawn, where the same benches simulated the core's schematic. Where a row judges three corners, you see the typical figure and the worst one. The trim bench also runs 20 mismatch samples at tt, with fixed seeds. doc/datasheet.md gives the full table with the corner or sample of each worst figure, and the datasheet's curves.
+Every figure below comes from the clean-clone run of `.ci/run` (`make test`) of version ca748ef with an empty HOME, which took 24.0 minutes of wall time and 142.6 CPU-minutes (141.4 user and 1.1 system) on 8 cores and ended SIGNOFF PASS for both configurations. Every transistor row simulates the schematic chain with the redrawn core extracted inside it. The column "schematic core" gives the worst figure of the clean-clone run of version e65b2d5, the last before the core was drawn, where the same benches simulated the core's schematic. Where a row judges three corners, you see the typical figure and the worst one. The trim bench also runs 20 mismatch samples at tt, with fixed seeds. doc/datasheet.md gives the full table with the corner or sample of each worst figure, and the datasheet's curves.
 
 | Row | Limit | Schematic core, worst | Extracted core, tt | Extracted core, worst |
 |---|---|---|---|---|
 | function_tt, function | 0 words off | 0 | 0 | 0 |
-| hbt_vce | at most 1.2 V | 0.915 V | 0.883 V | 0.905 V |
-| endpoint_error | at most 1.0 of the limit | 0.402 | 0.218 | 0.402 |
-| dnl | at most 0.5 step | 0.113 | 0.344 | 0.344 |
-| offset | at most 1 mV | 0.63 mV | | 0.52 mV |
+| hbt_vce | at most 1.2 V | 0.915 V | 0.883 V | 0.924 V |
+| endpoint_error | at most 1.0 of the limit | 0.402 | 0.161 | 0.227 |
+| dnl | at most 0.5 step | 0.113 | 0.094 | 0.147 |
+| dnl_hold_1us (own) | at most 0.15 step | | 0.094 | 0.147 |
+| offset | at most 1 mV | 0.63 mV | | 0.48 mV |
 | endpoint_error_1pct (stretch) | yield at least 0.95 | 1.0 | | 1.0 |
-| psrr_3k4_pos, psrr_3k4_neg | at least 46 dB | 47.8 dB | 58.3 dB | 47.9 dB |
-| psrr_1m_pos, psrr_1m_neg | at least 30 dB | 52.5 dB | 34.1 dB | 34.1 dB |
+| psrr_3k4_pos, psrr_3k4_neg | at least 46 dB | 47.8 dB | 70.4 dB | 66.8 dB |
+| psrr_1m_pos, psrr_1m_neg | at least 30 dB | 52.5 dB | 39.0 dB | 38.2 dB |
+| psrr_3k4_goal (stretch, three levels) | at least 52 dB | | 64.7 dB | 61.0 dB |
+| psrr_1m_goal (stretch, three levels) | at least 40 dB | | 34.8 dB | 33.9 dB, missed |
+| supply_noise (own) | at most 0.25 of the limit | | 0.015 | 0.046 |
 | settle_fall, settle_rise | at most 5 us | 1.12 us | 0.93 us | 1.12 us |
-| power | at most 4 mW | 2.82 mW | 2.82 mW | |
-| stability_dm | at least 60 deg | 83.9 deg | 86.2 deg | 81.0 deg |
-| stability_cm | at least 45 deg | 71.2 deg | 75.2 deg | 70.2 deg |
-| model_agreement | at most 0.5% FS | | 0.123% FS | 0.135% FS |
+| power | at most 4 mW | 2.82 mW | 2.85 mW | |
+| stability_dm | at least 60 deg | 83.9 deg | 86.4 deg | 81.2 deg |
+| stability_cm | at least 45 deg | 71.2 deg | 75.7 deg | 70.7 deg |
+| model_agreement | at most 0.5% FS | | 0.122% FS | 0.131% FS |
 | model_sndr (stretch, model) | at most 0.5 dB | | 0.004 dB | |
 | logic_bench, logic_reset | 0 | | 0, 0 | |
 | flow_route | 0 violations | | 0 | |
 | flow setup slack, slow and fast | at least 0 ns | | | 363.6 ns |
-| flow hold slack, slow and fast | at least 0 ns | | | 0.260 ns |
+| flow hold slack, slow and fast | at least 0 ns | | | 0.176 ns |
 | startup (own) | at most 5 mV | 0.0 mV | 0.0 mV | 0.0 mV |
-| tail_headroom (own) | at least 0.45 V | 0.495 V | 0.495 V | 0.495 V |
-| tail_peak (own) | at most 0.9 V | 0.727 V | 0.700 V | 0.718 V |
-| hbt_vbe_min (own) | at least 0 V | 0.265 V | 0.408 V | 0.287 V |
-| transimpedance (own) | at most 0.1% | 0.0014% | 0.0010% | 0.0014% |
-| endpoint_error_mismatch (own) | at most 1.0 of the limit in 20 samples | 0.696 | | 0.600 |
-| core_transfer (own, core alone) | at most 0.5% | | 0.170% | 0.197% |
+| tail_headroom (own) | at least 0.45 V | 0.495 V | 0.494 V | 0.494 V |
+| tail_peak (own) | at most 0.9 V | 0.727 V | 0.699 V | 0.715 V |
+| hbt_vbe_min (own) | at least 0 V | 0.265 V | 0.403 V | 0.282 V |
+| collector_recovery (own, slow_cold) | at most 0.05 mV | | | 0.025 mV |
+| transimpedance (own) | at most 0.1% | 0.0014% | 0.0011% | 0.0014% |
+| endpoint_error_mismatch (own) | at most 1.0 of the limit in 20 samples | 0.696 | | 0.545 |
+| mulaw_function (own) | 0 words off | | 0 | 0 |
+| mulaw_endpoint_error (own) | at most 1.0 of the limit | | 0.161 | 0.227 |
+| mulaw_dnl (own) | at most 0.5 step | | 0.096 | 0.154 |
+| mulaw_zero_gap (own) | at most 0.5 step | | 0.028 | 0.069 |
+| pd_current, pd_current_hot (own) | at most 1 uA, 10 uA at fast_hot | | 2.2 nA | 24.3 nA |
+| wake_time (own) | at most 20 us | | 14.7 us | 16.8 us |
+| pd_stress_vce (own) | at most 1.2 V | | 0.909 V | 0.912 V |
+| pd_stress_vbe (own) | at least 0 V | | 0.133 V | 0.0013 V |
+| core_transfer (own, core alone) | at most 0.5% | | 0.175% | 0.202% |
 | latch_up_ties, wide_line_space (own, core GDS) | 0 | | 0, 0 | |
 
-The drawn core (doc/notes/layout.md) passes the kit's DRC with no error and matches its schematic in LVS. The stability rows take the least margin of four states inside the whole chain (chord 0 step 0 and chord 7 step 15, both signs). The startup figure is the difference of two averages of the output, 20 us after AVDD reaches 90% and at 60 us, and it prints as zero because the two agree to ngspice's last digit. The extracted core raised the DNL figure and lowered the supply rejection at 1 MHz, as rows R26 and R27 of doc/design_review.rst record.
+The drawn core (doc/notes/layout.md) passes the kit's DRC with no error and matches its schematic in LVS, and it covers 139,788 um². The stability rows take the least margin of four states inside the whole chain (chord 0 step 0 and chord 7 step 15, both signs). The startup figure is the difference of two averages of the output, 20 us after AVDD reaches 90% and at 60 us, and it prints as zero because the two agree to ngspice's last digit. The supply rejection rows judge half scale, and the two goal rows the least of code zero, half scale and full scale in both signs. At 1 MHz full scale is the weakest level, and the goal there stands open in signoff/pending. The redraw of the core's collectors and supply couplings closed rows R26 and R27 of doc/design_review.rst, and pd_stress_vbe keeps only 1.3 mV at fast_hot (doc/notes/power_down.md). doc/notes/run_time.md gives each bench's time in the run.
 
 ## Ports
 

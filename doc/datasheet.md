@@ -101,46 +101,51 @@ While PD is high, every mirror of the chain is cut and the outputs sit at VOCM, 
 
 ## Results
 
-The table gives the figures of the clean-clone sign-off run of version 91d4358 (`.ci/run`, which calls `make test`), which ended SIGNOFF PASS for signoff/olidec.toml and signoff/olidec_core.toml. Every transistor row simulates the schematic chain with the drawn core extracted (capacitance only) inside it. Where a row judges three corners, you see the typical figure and the worst one with its corner. Where a row judges 20 mismatch samples at tt, the typical column gives their mean and the worst column the worst sample. The error limit of an endpoint is 1.5% of its ideal level plus 1 mV.
+The table gives the figures of the clean-clone sign-off run of version ca748ef (`.ci/run`, which calls `make test`), which ended SIGNOFF PASS for signoff/olidec.toml and signoff/olidec_core.toml. Every transistor row simulates the schematic chain with the drawn core extracted (capacitance only) inside it. Where a row judges three corners, you see the typical figure and the worst one with its corner. Where a row judges 20 mismatch samples at tt, the typical column gives their mean and the worst column the worst sample. The error limit of an endpoint is 1.5% of its ideal level plus 1 mV. The supply rejection rows judge half scale (chord 6 step 15), and the goal rows the least of code zero, half scale and full scale (chord 7 step 15).
 
 | Row | Limit | Typical | Worst | Where | View |
 |---|---|---|---|---|---|
 | function_tt, words off in the long sequence | at most 0 | 0 | 0 | tt alone | chain with the extracted core |
 | function, words off in the short sequence | at most 0 | 0 | 0 | every corner | chain with the extracted core |
-| hbt_vce, largest VCE of an npn13G2 | at most 1.2 V | 0.883 V | 0.905 V | fast_hot | chain with the extracted core |
-| endpoint_error, worst endpoint after trim | at most 1.0 of the limit | 0.218 | 0.402 | fast_hot | chain with the extracted core |
-| dnl, before trim | at most 0.5 step | 0.344 | 0.344 | tt | chain with the extracted core |
-| offset, at code zero after trim | at most 1 mV | 0.19 mV | 0.52 mV | sample 16 | chain with the extracted core |
-| endpoint_error_1pct, stretch, samples within 1% plus 1 mV | yield at least 0.95 | | 1.0 | 20 samples | chain with the extracted core |
-| endpoint_error_mismatch, worst endpoint after trim | at most 1.0 of the limit | 0.374 | 0.600 | sample 16 | chain with the extracted core |
-| psrr_3k4_pos | at least 46 dB | 58.3 dB | 47.9 dB | fast_hot | chain with the extracted core |
-| psrr_3k4_neg | at least 46 dB | 58.3 dB | 47.9 dB | fast_hot | chain with the extracted core |
-| psrr_1m_pos | at least 30 dB | 34.1 dB | 34.1 dB | tt | chain with the extracted core |
-| psrr_1m_neg | at least 30 dB | 34.3 dB | 34.3 dB | tt | chain with the extracted core |
+| hbt_vce, largest VCE of an npn13G2 | at most 1.2 V | 0.883 V | 0.924 V | slow_cold | chain with the extracted core |
+| endpoint_error, worst endpoint after trim | at most 1.0 of the limit | 0.161 | 0.227 | fast_hot | chain with the extracted core |
+| dnl, before trim | at most 0.5 step | 0.094 | 0.147 | slow_cold | chain with the extracted core |
+| dnl_hold_1us, the same sweep with every word held 1 us | at most 0.15 step | 0.094 | 0.147 | slow_cold | chain with the extracted core |
+| offset, at code zero after trim | at most 1 mV | 0.19 mV | 0.48 mV | sample 20 | chain with the extracted core |
+| endpoint_error_1pct, stretch, samples within 1% plus 1 mV | yield at least 0.95 |  | 1.0 | 20 samples | chain with the extracted core |
+| endpoint_error_mismatch, worst endpoint after trim | at most 1.0 of the limit | 0.377 | 0.545 | sample 18 | chain with the extracted core |
+| psrr_3k4_pos, half scale | at least 46 dB | 70.4 dB | 66.8 dB | slow_cold | chain with the extracted core |
+| psrr_3k4_neg, half scale | at least 46 dB | 70.5 dB | 66.8 dB | slow_cold | chain with the extracted core |
+| psrr_1m_pos, half scale | at least 30 dB | 39.0 dB | 38.2 dB | slow_cold | chain with the extracted core |
+| psrr_1m_neg, half scale | at least 30 dB | 39.4 dB | 38.5 dB | slow_cold | chain with the extracted core |
+| psrr_3k4_goal, stretch, least of three levels and both signs | at least 52 dB | 64.7 dB | 61.0 dB | slow_cold, full scale | chain with the extracted core |
+| psrr_1m_goal, stretch, least of three levels and both signs | at least 40 dB | 34.8 dB | 33.9 dB, missed | slow_cold, full scale | chain with the extracted core |
+| supply_noise, shift on a switching supply | at most 0.25 of the limit | 0.015 | 0.046 | slow_cold | chain with the extracted core |
 | settle_fall | at most 5 us | 0.93 us | 1.12 us | slow_cold | chain with the extracted core |
 | settle_rise | at most 5 us | 0.93 us | 1.12 us | slow_cold | chain with the extracted core |
-| power, AVDD at mid-scale | at most 4 mW | 2.82 mW | | tt alone | chain with the extracted core |
-| stability_dm, phase margin | at least 60 deg | 86.2 deg | 81.0 deg | fast_hot | chain with the extracted core |
-| stability_cm, phase margin | at least 45 deg | 75.2 deg | 70.2 deg | fast_hot | chain with the extracted core |
+| power, AVDD at mid-scale | at most 4 mW | 2.85 mW |  | tt alone | chain with the extracted core |
+| stability_dm, phase margin | at least 60 deg | 86.4 deg | 81.2 deg | fast_hot | chain with the extracted core |
+| stability_cm, phase margin | at least 45 deg | 75.7 deg | 70.7 deg | fast_hot | chain with the extracted core |
 | startup, error 20 us after the supply ramp | at most 5 mV | 0.0 mV | 0.0 mV | every corner | chain with the extracted core |
-| tail_headroom | at least 0.45 V | 0.495 V | 0.495 V | slow_cold | chain with the extracted core |
-| tail_peak | at most 0.9 V | 0.700 V | 0.718 V | fast_hot | chain with the extracted core |
-| hbt_vbe_min | at least 0 V | 0.408 V | 0.287 V | fast_hot | chain with the extracted core |
-| transimpedance, loop error at 63 uA | at most 0.1% | 0.0010% | 0.0014% | fast_hot | I/V converter alone |
-| model_agreement, model against transistors at 32 endpoints | at most 0.5% FS | 0.123% FS | 0.135% FS | slow_cold | model and chain with the extracted core |
-| model_sndr, stretch, gap to an ideal quantizer | at most 0.5 dB | 0.004 dB | | tt alone | model |
-| logic_bench, failed checks | at most 0 | 0 | | no corner | register and model in Icarus |
-| logic_reset, unknown outputs after reset | at most 0 | 0 | | no corner | register and model in Icarus |
-| flow_route, route and antenna violations | at most 0 | 0 | | the flow's corners | OpenROAD flow of the register |
+| tail_headroom | at least 0.45 V | 0.494 V | 0.494 V | tt | chain with the extracted core |
+| tail_peak | at most 0.9 V | 0.699 V | 0.715 V | fast_hot | chain with the extracted core |
+| hbt_vbe_min | at least 0 V | 0.403 V | 0.282 V | fast_hot | chain with the extracted core |
+| collector_recovery, output 1 us after 0x75 to 0x4A | at most 0.05 mV |  | 0.025 mV | slow_cold alone | chain with the extracted core |
+| transimpedance, loop error at 63 uA | at most 0.1% | 0.0011% | 0.0014% | fast_hot | I/V converter alone |
+| model_agreement, model against transistors at 32 endpoints | at most 0.5% FS | 0.122% FS | 0.131% FS | slow_cold | model and chain with the extracted core |
+| model_sndr, stretch, gap to an ideal quantizer | at most 0.5 dB | 0.004 dB |  | tt alone | model |
+| logic_bench, failed checks | at most 0 | 0 |  | no corner | register and model in Icarus |
+| logic_reset, unknown outputs after reset | at most 0 | 0 |  | no corner | register and model in Icarus |
+| flow_route, route and antenna violations | at most 0 | 0 |  | the flow's corners | OpenROAD flow of the register |
 | flow setup slack | at least 0 ns | 364.9 ns | 363.6 ns | slow | OpenROAD flow of the register |
-| flow hold slack | at least 0 ns | 0.298 ns | 0.260 ns | fast | OpenROAD flow of the register |
-| core_transfer, the core's x against H/64 | at most 0.5% | 0.170% | 0.197% | slow_cold | extracted core alone |
-| latch_up_ties, N+ beyond 20 um of a tie | at most 0 | 0 | | the core's GDS | layout |
-| wide_line_space, spaces beside wide lines | at most 0 | 0 | | the core's GDS | layout |
-| noise_density, at 1 kHz, estimate | none | 133 nV/√Hz | | tt alone | chain with the extracted core |
-| noise_rms, 300 Hz to 3.4 kHz, estimate | none | 6.58 uV | | tt alone | chain with the extracted core |
+| flow hold slack | at least 0 ns | 0.307 ns | 0.176 ns | fast | OpenROAD flow of the register |
+| core_transfer, the core's x against H/64 | at most 0.5% | 0.175% | 0.202% | slow_cold | extracted core alone |
+| latch_up_ties, N+ beyond 20 um of a tie | at most 0 | 0 |  | the core's GDS | layout |
+| wide_line_space, spaces beside wide lines | at most 0 | 0 |  | the core's GDS | layout |
+| noise_density, at 1 kHz, estimate | none | 133 nV/√Hz |  | tt alone | chain with the extracted core |
+| noise_rms, 300 Hz to 3.4 kHz, estimate | none | 6.58 uV |  | tt alone | chain with the extracted core |
 
-The drawn core has no error in the kit's DRC deck and matches its schematic in LVS, and it covers 121,840 um² (signoff/olidec_core.toml in the same run).
+The drawn core has no error in the kit's DRC deck and matches its schematic in LVS, and it covers 139,788 um² (signoff/olidec_core.toml in the same run). The mode rows of mu-law and power-down stand in the README's results table.
 
 ## Output noise
 
@@ -160,7 +165,7 @@ The DNL of each of the 255 steps before trim, at the corner with the largest DNL
 
 ![Supply rejection against frequency](olidec_psrr.png)
 
-The rejection of AVDD ripple at the differential output, at chord 6 step 15 in both signs, at the three corners.
+The rejection of AVDD ripple at the differential output, at chord 6 step 15 in both signs, at the three corners. The bench also reads code zero and full scale, whose figures stand in the goal rows.
 
 ![Settling waveform](olidec_settle.png)
 

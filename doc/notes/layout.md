@@ -91,7 +91,7 @@ Each figure comes from `signoff sim` at one corner with the extracted core in th
 | psrr_1m_pos_db, psrr_1m_neg_db | psrr, tt | 34.1 dB, 34.3 dB (doc/design_review.rst) | 39.3 dB, 39.7 dB | 52.5 dB (README) |
 | psrr_3k4_pos_db, psrr_3k4_neg_db | psrr, tt | 58.3 dB | 58.1 dB, 58.1 dB | |
 
-collector_n rises 93.8 mV in the step in both views. The worst DNL step is the same step, from 0x75 to 0x4A, in both views (0.104 steps on the schematic core). The DNL sweep holds every word 1 us.
+In the clean-clone run of version ca748ef, which also holds the tail track of the last row of the failures table, dnl read 0.094 steps at tt, 0.147 at slow_cold and 0.096 at fast_hot, collector_recovery 0.025 mV, and the 1 MHz rows 38.2 to 40.5 dB at half scale over the three corners. collector_n rises 93.8 mV in the step in both views. The worst DNL step is the same step, from 0x75 to 0x4A, in both views (0.104 steps on the schematic core). The DNL sweep holds every word 1 us.
 
 The redraw took two attempts, each measured with the same commands.
 

@@ -61,3 +61,28 @@ Every bench now simulates the extracted core, with its parallel units merged (do
 | flow | 119 s, no corner | | |
 
 The merged extraction costs little against the schematic. A 64-word sweep of the DNL kind at tt took 102 s on the schematic core, 111 s on the merged extraction, and 117 s with the couplings under 1 fF left out as well, so those stay in (signoff sim of one scratch bench each, on a busy machine). The DNL bench grew from 313 s to 443 s at tt with its 3 us holds after a chord change and the extraction.
+
+## With the redrawn core
+The version with power-down and mu-law (865520b) took 28.2 minutes and 160 CPU-minutes on 8 cores, over the budget of 150 CPU-minutes. The redraw of the core let the DNL sweeps hold every word 1 us again (mu-law chord 0 keeps 2 us), the supply rejection decks read their state from a probe of the AC analysis instead of an operating point of their own, the stability and supply rejection decks go straight to source stepping at fast_hot (doc/notes/benches.md), and an endpoint sweep holds a word within 16 mV of the previous one 1.2 us instead of 1.6 us. The supply rejection bench now reads three levels in each sign, and the benches supply_noise and recovery joined. The clean-clone run of `.ci/run` of version ca748ef with an empty HOME took 24.0 minutes and 142.6 CPU-minutes on 8 cores. Each bench's own simulation time in that run is below, and every `minutes` in signoff/olidec.toml is at least twice its longest time there.
+
+| Bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| chain_tt | 333 s | | |
+| chain | 181 s | 184 s | 181 s |
+| trim | 86 s, and 98 s at most in each of 20 mismatch samples (1567 s in all) | 81 s | 82 s |
+| mulaw_trim | 77 s | 79 s | 78 s |
+| dnl | 333 s | 332 s | 334 s |
+| mulaw_dnl | 387 s | 374 s | 379 s |
+| supply_noise | 362 s | 364 s | 345 s |
+| psrr | 91 s | 95 s | 154 s |
+| stab | 79 s | 85 s | 362 s |
+| model | 62 s | 69 s | 65 s |
+| power_down | 62 s | 63 s | 64 s |
+| levels | 40 s | 44 s | 39 s |
+| recovery | | 17 s | |
+| noise | 32 s | | |
+| power | 12 s | | |
+| sndr | 10 s | | |
+| logic | 8 s, no corner | | |
+
+The first clean-clone run of this work, before the straight source stepping, the shorter endpoint slots, the wake deck's supply ramp (doc/notes/benches.md) and the quad's tail track (doc/notes/layout.md), and with the fault check of the model bench stopped early by that deck, took 25.3 minutes and 156 CPU-minutes, with stab at 587 s and psrr at 329 s at fast_hot, so that run decided the changes. Looser tolerances were tried and not taken: reltol 1e-3 for every transient stalled the trim bench's reads and endpoint sweeps in several mismatch samples, each then run again at 1e-4, and two register clocks a slot in the supply_noise bench misread it (doc/notes/supply_noise.md).

@@ -43,3 +43,8 @@ Each column comes from `signoff sim signoff/olidec.toml supply_noise --corner CO
 | run time | 265 s | 293 s | 310 s |
 
 The row is met at all three corners with at least four times margin. The worst share is word 0x55 at slow_cold, whose 0.056 mV shift meets the smallest limit, 1.004 mV. An earlier run at tt of the same deck without the span check took 325 s while the load average fell from 15 to 6, and the bench's `minutes` of 22 is four times that.
+
+## Slots of two clocks
+
+Two register clocks a slot (0.977 us) would shorten the disturbed part by a third, and a run at tt read 0.283 of the limit with it (`signoff sim signoff/olidec.toml supply_noise --corner tt` on a copy with `slot_clocks` at 2, 220 s against 265 s), against 0.0106 with three clocks. Word 0x55 then read -8.15 mV on the quiet supply against -0.24 mV ideal, so the window sat on the step's tail, and the disturbance moved that tail by 0.28 mV. The bench keeps three clocks, where each word is settled before its window.
+
