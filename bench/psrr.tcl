@@ -7,6 +7,22 @@ set avdd [dict get $corner avdd]
 set dvdd [dict get $corner dvdd]
 set temp [dict get $corner temp]
 set folder [bench::setting SIGNOFF_DIR]
+
+# Take the trim codes, untrimmed where none are given
+# The trim lines sit beside the D2 branch, so a run by hand at the codes' ends shows what they couple in.
+set trims {}
+if {[llength $argv] == 3} {
+    foreach code $argv {
+        if {![string is integer -strict $code]} {
+            error "psrr: trim code '$code' is not a whole number"
+        }
+    }
+    lassign $argv gain offset ratio
+    set trims [dict create gain $gain offset $offset ratio $ratio]
+    puts "psrr: trims GT $gain, OT $offset, RT $ratio"
+} elseif {[llength $argv] != 0} {
+    error "psrr: give no trim codes or three, as gain, offset and ratio"
+}
 set curves {}
 set worst [dict create 3k4 1e9 1m 1e9]
 
@@ -22,7 +38,7 @@ foreach {level position} $levels {
     foreach {label sign} {pos 1 neg 0} {
         set word [alaw::encode $sign $chord $step]
         set name [expr {$level eq "half" ? "psrr_$label" : "psrr_${level}_$label"}]
-        lassign [bench::settled_nodeset ${name}_start $word $avdd $temp] nodeset settled
+        lassign [bench::settled_nodeset ${name}_start $word $avdd $temp "" $trims] nodeset settled
 
         # Inject a unit AC signal on AVDD and read the differential output
         set analysis "ac dec 20 1k 10meg\nlet rejection = -db(v(outp) - v(outn))\n"
@@ -30,7 +46,7 @@ foreach {level position} $levels {
         if {$level eq "half"} {
             append analysis "wrdata ${name}_curve.txt rejection\n"
         }
-        set deck [bench::small_signal_deck "Olidec supply rejection, $level scale, $label sign" $word $avdd $dvdd $nodeset $analysis probe]
+        set deck [bench::small_signal_deck "Olidec supply rejection, $level scale, $label sign" $word $avdd $dvdd $nodeset $analysis probe $trims]
         set values [bench::values [bench::run $name $deck 30]]
 
         # Check that the operating point is the powered-up state

@@ -321,10 +321,10 @@ proc bench::stepped {name words avdd temp {trims {}} {probes {}} {slot 1.2e-6}} 
 # Power the macro up at one word and give {nodeset_path vod}
 # The chain's operating point converges only from such a guess (see bench::stepped_deck),
 # so the end of the power-up transient becomes the nodeset of a later operating point.
-proc bench::settled_nodeset {name word avdd temp {top ""}} {
+proc bench::settled_nodeset {name word avdd temp {top ""} {trims {}}} {
     set folder [setting SIGNOFF_DIR]
     set nodes [file join $folder ${name}_nodes.txt]
-    set deck [stepped_deck $name [list $word] $avdd $temp {} {} "wrnodev $nodes" 1.2e-6 $top]
+    set deck [stepped_deck $name [list $word] $avdd $temp $trims {} "wrnodev $nodes" 1.2e-6 $top]
     set settled [value [values [run $name $deck 60]] vod_$word]
     set handle [open $nodes]
     set text [read $handle]
@@ -339,15 +339,15 @@ proc bench::settled_nodeset {name word avdd temp {top ""}} {
     return [list $nodeset $settled]
 }
 
-# Give a small-signal deck at one static word, started from a powered-up nodeset
+# Give a small-signal deck at one static word and trim codes, started from a powered-up nodeset
 # AVDD carries a unit AC value. With
 # the state "op" the control block runs the operating point and prints its output as vod_op
 # for check_state, then runs the analysis lines given, which must begin with an AC analysis
 # where the state is "probe".
-proc bench::small_signal_deck {title word avdd dvdd nodeset analysis {state op}} {
+proc bench::small_signal_deck {title word avdd dvdd nodeset analysis {state op} {trims {}}} {
     set deck "* $title\n[preamble]\n"
     append deck [fixture $avdd $dvdd "dc $avdd ac 1"]
-    append deck [static_lines $word]
+    append deck [static_lines $word $trims]
     append deck ".include \"$nodeset\"\n"
     append deck [operating_point_options]
     switch -- $state {

@@ -79,6 +79,16 @@ The couplings that the trace of R27 named read as follows in the same netlists.
 
 What stays on the D2 branch lies mostly inside the units: the drains and sources over their own AVDD well, and the switch gates over their sources.
 
+The trim lines sit beside the D2 branch and change with the codes, so the supply rejection bench also ran at tt at the ends of all three codes, with `signoff sim signoff/olidec.toml psrr --corner tt -D psrr_trims="15 15 31"` and `-D psrr_trims="-16 -16 -32"` (GT, OT and RT in that order, the sign-off runs them at zero).
+
+| GT, OT, RT | 1 MHz, half scale, pos and neg | 1 MHz, full scale, pos and neg | 3.4 kHz, half scale, pos and neg | least at 3.4 kHz over three levels |
+|---|---|---|---|---|
+| 0, 0, 0 (clean-clone run of version ca748ef) | 39.0 dB, 39.4 dB | 34.8 dB, 35.1 dB | 70.4 dB, 70.5 dB | 64.7 dB |
+| +15, +15, +31 | 36.6 dB, 40.1 dB | 32.7 dB, 34.9 dB | 70.2 dB, 72.2 dB | 64.9 dB |
+| -16, -16, -32 | 41.9 dB, 39.8 dB | 38.1 dB, 36.3 dB | 71.0 dB, 69.3 dB | 64.0 dB |
+
+At the codes' ends the half-scale rows keep at least 36.6 dB at 1 MHz against their 30 dB. The 1 MHz figures move by up to 3.3 dB from the untrimmed run, and the 3.4 kHz figures by under 2 dB.
+
 ## Results
 
 Each figure comes from `signoff sim` at one corner with the extracted core in the schematic chain, unless it says schematic (`--schematic`, the core's schematic in the same chain). The recovery figures come from bench/recovery.tcl, which steps from 0x75 (negative, chord 2 step 0) to 0x4A (chord 1 step 15) with 10 us slots. It gives the output's distance from its final level 1 us after the change and a time constant of collector_n fitted to its distances from its final level 0.5 us and 1 us after the change. Its before figures come from a clone of version b933197 with the same bench.
