@@ -223,9 +223,9 @@ in the README's results table.
        ionization fell from 19.4 nA to 0.03 pA at fast_hot (doc/notes/chord_source.md). The psrr bench reads
        code zero and full scale as well as half scale. In the clean-clone run of version ca748ef the half-scale
        rows read at least 66.8 dB at 3.4 kHz and 38.2 dB at 1 MHz. At 1 MHz full scale reads 33.9 to 35.8 dB,
-       under the 40 dB stretch goal, after two layout attempts, and a copy of the netlist with every extracted
-       capacitor of the core removed still read 38.9 dB at tt, so the goal stands in signoff/pending for a
-       circuit change (doc/notes/layout.md).
+       under the 40 dB stretch goal, after two layout attempts and a third on the ratio trim's wells, and a copy
+       of the netlist with every extracted capacitor of the core removed still read 38.9 dB at tt, so the goal
+       stands in signoff/pending for a circuit change (doc/notes/layout.md).
      - Rows ``psrr_1m_pos``, ``psrr_1m_neg``, ``psrr_3k4_pos`` and ``psrr_3k4_neg`` at half scale, and stretch rows
        ``psrr_3k4_goal`` and ``psrr_1m_goal`` over the three levels and both signs, at every corner on the extracted
        core. Figures ``sum_avalanche_na`` and ``sum_avalanche_slope_na_per_v`` of ``chord_source_block``. Row

@@ -112,7 +112,7 @@ The redraw took two attempts, each measured with the same commands.
 
 Attempt 1 had every analog net of the bus between shields, and its recovery was read on an earlier cut with collector_n at 62.0 fF. Attempt 2 meets dnl_hold_1us. The 1 MHz supply rejection stays 0.3 to 0.7 dB short of the 40 dB stretch goal, with its rows' limit of 30 dB met.
 
-The stretch goal psrr_1m_goal judges full scale too, where the figure is lower. `signoff sim signoff/olidec.toml psrr --corner tt` read 35.0 dB at chord 7 step 15 after the redraw, against 27.8 dB before it. Two runs by hand of that bench's deck psrr_full_pos at tt show that wiring is no longer what limits it. With every one of the core's 1612 extracted capacitors taken out of a copy of the netlist the deck read 38.9 dB, and with the ratio trim's 37 PMOS units given a well on an ideal quiet 3.3 V instead of AVDD it read 38.2 dB. No routing of the core can therefore reach 40 dB at full scale. What remains comes from the drawn units' own junctions, since each one-finger unit has a whole drain and source of its own, and from the D2 branch's small current at full scale, which the review named as a circuit fix (a higher least current in the D2 branch) that would change the architecture.
+The stretch goal psrr_1m_goal judges full scale too, where the figure is lower. `signoff sim signoff/olidec.toml psrr --corner tt` read 35.0 dB at chord 7 step 15 after the redraw, against 27.8 dB before it. Two runs by hand of that bench's deck psrr_full_pos at tt show that wiring is no longer what limits it. With every one of the core's 1612 extracted capacitors taken out of a copy of the netlist the deck read 38.9 dB, and with the ratio trim's 37 PMOS units given a well on an ideal quiet 3.3 V instead of AVDD it read 38.2 dB. No routing of the core can therefore reach 40 dB at full scale. A third attempt took the ratio trim's wells off AVDD, tried on copies of the extracted netlist before any drawing: with the 37 merged devices of both sides in wells on their own side's bus the deck read 30.1 dB, and with the ideal quiet well above 38.2 dB, so neither was drawn. What remains comes from the drawn units' own junctions, since each one-finger unit has a whole drain and source of its own, and from the D2 branch's small current at full scale, which the review named as a circuit fix (a higher least current in the D2 branch) that would change the architecture.
 
 ## Failures and fixes
 
