@@ -281,5 +281,5 @@ in the README's results table.
        iteration converge there, so the decks skip it and step the sources at once, and the supply rejection
        decks read their state from a probe of the AC analysis instead of a second operating point. An endpoint
        sweep holds a word 1.2 us after a step of 16 mV or less.
-     - The run's wall and CPU time in the README, 24.0 minutes and 142.6 CPU-minutes for version ca748ef, with
-       each bench's time in doc/notes/run_time.md.
+     - The run's wall and CPU time in the README, 24.0 minutes and 142.6 CPU-minutes for version ca748ef and 20.6
+       minutes and 123.3 CPU-minutes for 9efb53b, with each bench's time in doc/notes/run_time.md.

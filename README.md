@@ -15,7 +15,7 @@ The decoder multiplies two currents. A step DAC sets the position inside a chord
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` (`make test`) of version ca748ef with an empty HOME, which took 24.0 minutes of wall time and 142.6 CPU-minutes (141.4 user and 1.1 system) on 8 cores and ended SIGNOFF PASS for both configurations. Every transistor row simulates the schematic chain with the redrawn core extracted inside it. The column "schematic core" gives the worst figure of the clean-clone run of version e65b2d5, the last before the core was drawn, where the same benches simulated the core's schematic. Where a row judges three corners, you see the typical figure and the worst one. The trim bench also runs 20 mismatch samples at tt, with fixed seeds. doc/datasheet.md gives the full table with the corner or sample of each worst figure, and the datasheet's curves.
+Every figure below comes from the clean-clone run of `.ci/run` (`make test`) of version ca748ef with an empty HOME, which took 24.0 minutes of wall time and 142.6 CPU-minutes (141.4 user and 1.1 system) on 8 cores and ended SIGNOFF PASS for both configurations. The clean-clone run of version 9efb53b, which adds only the supply rejection bench's optional trim codes, gave the same figures in 20.6 minutes and 123.3 CPU-minutes. Every transistor row simulates the schematic chain with the redrawn core extracted inside it. The column "schematic core" gives the worst figure of the clean-clone run of version e65b2d5, the last before the core was drawn, where the same benches simulated the core's schematic. Where a row judges three corners, you see the typical figure and the worst one. The trim bench also runs 20 mismatch samples at tt, with fixed seeds. doc/datasheet.md gives the full table with the corner or sample of each worst figure, and the datasheet's curves.
 
 | Row | Limit | Schematic core, worst | Extracted core, tt | Extracted core, worst |
 |---|---|---|---|---|

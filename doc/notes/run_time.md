@@ -63,7 +63,7 @@ Every bench now simulates the extracted core, with its parallel units merged (do
 The merged extraction costs little against the schematic. A 64-word sweep of the DNL kind at tt took 102 s on the schematic core, 111 s on the merged extraction, and 117 s with the couplings under 1 fF left out as well, so those stay in (signoff sim of one scratch bench each, on a busy machine). The DNL bench grew from 313 s to 443 s at tt with its 3 us holds after a chord change and the extraction.
 
 ## With the redrawn core
-The version with power-down and mu-law (865520b) took 28.2 minutes and 160 CPU-minutes on 8 cores, over the budget of 150 CPU-minutes. The redraw of the core let the DNL sweeps hold every word 1 us again (mu-law chord 0 keeps 2 us), the supply rejection decks read their state from a probe of the AC analysis instead of an operating point of their own, the stability and supply rejection decks go straight to source stepping at fast_hot (doc/notes/benches.md), and an endpoint sweep holds a word within 16 mV of the previous one 1.2 us instead of 1.6 us. The supply rejection bench now reads three levels in each sign, and the benches supply_noise and recovery joined. The clean-clone run of `.ci/run` of version ca748ef with an empty HOME took 24.0 minutes and 142.6 CPU-minutes on 8 cores. Each bench's own simulation time in that run is below, and every `minutes` in signoff/olidec.toml is at least twice its longest time there.
+The version with power-down and mu-law (865520b) took 28.2 minutes and 160 CPU-minutes on 8 cores, over the budget of 150 CPU-minutes. The redraw of the core let the DNL sweeps hold every word 1 us again (mu-law chord 0 keeps 2 us), the supply rejection decks read their state from a probe of the AC analysis instead of an operating point of their own, the stability and supply rejection decks go straight to source stepping at fast_hot (doc/notes/benches.md), and an endpoint sweep holds a word within 16 mV of the previous one 1.2 us instead of 1.6 us. The supply rejection bench now reads three levels in each sign, and the benches supply_noise and recovery joined. The clean-clone run of `.ci/run` of version ca748ef with an empty HOME took 24.0 minutes and 142.6 CPU-minutes on 8 cores, and that of version 9efb53b, which adds only the supply rejection bench's optional trim codes, gave the same figures in 20.6 minutes and 123.3 CPU-minutes, so the same work varies by about 15% from run to run. Each bench's own simulation time in that run is below, and every `minutes` in signoff/olidec.toml is at least twice its longest time there.
 
 | Bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
