@@ -39,8 +39,8 @@
 * pd_tail_switch_kohm: resistance of the switch that joins the tail to the emitter node in
 * power-down, at most 20 kOhm, so that a microamp left at the cut moves the tail by 20 mV.
 * bad_points: operating points whose tail is not within 10% of k IREF/10, whose return is not within
-* 10% of the tail, or whose switch rail lies outside 1.0 to 2.0 V, 0. The other figures are
-* printed only when it is 0.
+* 10% of the tail, or whose switch rail lies outside 1.0 to 2.0 V, and avalanche reads that failed,
+* 0. The other figures are printed only when it is 0.
 
 .param vdd=3.3
 .lib cornerMOShv.lib mos_tt
@@ -155,10 +155,11 @@ let sink = 0
 let return_subtract = 0
 let pd_supply = 0
 let pd_tail = 0
-let avalanche_low = 0
-let avalanche = 0
-let avalanche_high = 0
-let avalanche_out = 0
+* An avalanche read that fails leaves -1, which counts as a bad point.
+let avalanche_low = -1
+let avalanche = -1
+let avalanche_high = -1
+let avalanche_out = -1
 
 * Supply of the corner
 op
@@ -280,6 +281,7 @@ op
 let sink = -i(vsubtract)
 let return_subtract = i(vret) + i(vtail)
 let bad_points = bad_points + (abs(sink/(tail_half*33/64) - 1) gt 0.1)
+let bad_points = bad_points + (avalanche lt 0) + (avalanche_low lt 0) + (avalanche_high lt 0) + (avalanche_out lt 0)
 destroy all
 
 * Power-down
