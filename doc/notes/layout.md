@@ -114,6 +114,10 @@ Attempt 1 had every analog net of the bus between shields, and its recovery was 
 
 The stretch goal psrr_1m_goal judges full scale too, where the figure is lower. `signoff sim signoff/olidec.toml psrr --corner tt` read 35.0 dB at chord 7 step 15 after the redraw, against 27.8 dB before it. Two runs by hand of that bench's deck psrr_full_pos at tt show that wiring is no longer what limits it. With every one of the core's 1612 extracted capacitors taken out of a copy of the netlist the deck read 38.9 dB, and with the ratio trim's 37 PMOS units given a well on an ideal quiet 3.3 V instead of AVDD it read 38.2 dB. No routing of the core can therefore reach 40 dB at full scale. A third attempt took the ratio trim's wells off AVDD, tried on copies of the extracted netlist before any drawing: with the 37 merged devices of both sides in wells on their own side's bus the deck read 30.1 dB, and with the ideal quiet well above 38.2 dB, so neither was drawn. What remains comes from the drawn units' own junctions, since each one-finger unit has a whole drain and source of its own, and from the D2 branch's small current at full scale, which the review named as a circuit fix (a higher least current in the D2 branch) that would change the architecture.
 
+## Figures that moved with the redraw
+
+Between the clean-clone runs of versions 91d4358 and ca748ef, three figures moved by more than the others. The mismatch rows changed their sample set: the redrawn core's extraction lists the quad's 64 npn13G2 under other instance names and in another order (X1498 onwards against X1462 onwards for the first of them), and the kit draws each instance's area error by instance, so the same seeds give other dice. Over the 20 samples the ratio error's spread went from 4.2% to 6.0% sigma, RT from -14 to +10 to -24 to +23, endpoint_error_mismatch from 0.600 to 0.545 and offset from 0.52 to 0.48 mV, all within their limits. hbt_vce's worst figure rose from 0.905 V at fast_hot to 0.924 V at slow_cold, in the short chain sequence. Its cause was not traced. pd_stress_vbe at fast_hot fell from 0.195 V to 0.0013 V, as the failures table below gives.
+
 ## Failures and fixes
 
 | Failure | Cause | Fix |

@@ -84,5 +84,8 @@ The version with power-down and mu-law (865520b) took 28.2 minutes and 160 CPU-m
 | power | 12 s | | |
 | sndr | 10 s | | |
 | logic | 8 s, no corner | | |
+| settle, plain deck | 57 s | 62 s | 58 s |
+| startup, plain deck | 62 s | 64 s | 58 s |
+| transimpedance, plain deck | 1 s | 2 s | 1 s |
 
-The first clean-clone run of this work, before the straight source stepping, the shorter endpoint slots, the wake deck's supply ramp (doc/notes/benches.md) and the quad's tail track (doc/notes/layout.md), and with the fault check of the model bench stopped early by that deck, took 25.3 minutes and 156 CPU-minutes, with stab at 587 s and psrr at 329 s at fast_hot, so that run decided the changes. Looser tolerances were tried and not taken: reltol 1e-3 for every transient stalled the trim bench's reads and endpoint sweeps in several mismatch samples, each then run again at 1e-4, and two register clocks a slot in the supply_noise bench misread it (doc/notes/supply_noise.md).
+The plain decks print no time of their own, so theirs is the time between the deck's and its log's writing in the run folder. The first clean-clone run of this work, before the straight source stepping, the shorter endpoint slots, the wake deck's supply ramp (doc/notes/benches.md) and the quad's tail track (doc/notes/layout.md), and with the fault check of the model bench stopped early by that deck, took 25.3 minutes and 156 CPU-minutes, with stab at 587 s and psrr at 329 s at fast_hot, so that run decided the changes. Looser tolerances were tried and not taken: reltol 1e-3 for every transient stalled the trim bench's reads and endpoint sweeps in several mismatch samples, each then run again at 1e-4, and two register clocks a slot in the supply_noise bench misread it (doc/notes/supply_noise.md).
