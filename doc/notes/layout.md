@@ -116,7 +116,7 @@ The stretch goal psrr_1m_goal judges full scale too, where the figure is lower. 
 
 ## Figures that moved with the redraw
 
-Between the clean-clone runs of versions 91d4358 and ca748ef, three figures moved by more than the others. The mismatch rows changed their sample set: the redrawn core's extraction lists the quad's 64 npn13G2 under other instance names and in another order (X1498 onwards against X1462 onwards for the first of them), and the kit draws each instance's area error by instance, so the same seeds give other dice. Over the 20 samples the ratio error's spread went from 4.2% to 6.0% sigma, RT from -14 to +10 to -24 to +23, endpoint_error_mismatch from 0.600 to 0.545 and offset from 0.52 to 0.48 mV, all within their limits. hbt_vce's worst figure rose from 0.905 V at fast_hot to 0.924 V at slow_cold, in the short chain sequence. Its cause was not traced. pd_stress_vbe at fast_hot fell from 0.195 V to 0.0013 V, as the failures table below gives.
+Between the clean-clone runs of versions 91d4358 and ca748ef, three figures moved by more than the others. The mismatch rows changed their sample set: the redrawn core's extraction lists the quad's 64 npn13G2 under other instance names and in another order (X1498 onwards against X1462 onwards for the first of them), and the kit draws each instance's area error by instance, so the same seeds give other dice. Over the 20 samples the ratio error's spread read 4.2% sigma and RT -14 to +10 in a run of `signoff sim signoff/olidec.toml trim --corner tt` on the old core during this work, against 6.0% sigma and RT -24 to +23 in the run of ca748ef, and endpoint_error_mismatch moved from 0.600 to 0.545 and offset from 0.52 to 0.48 mV between the two clean-clone runs, all within their limits. hbt_vce's worst figure rose from 0.905 V at fast_hot to 0.924 V at slow_cold, in the short chain sequence. Its cause was not traced. pd_stress_vbe at fast_hot fell from 0.195 V to 0.0013 V, as the failures table below gives.
 
 ## Failures and fixes
 
