@@ -6,9 +6,10 @@ cases worked by hand from the plan, and their figures are hand estimates. R8 to 
 chain, which ran its sign-off on a clean clone, fitted its mismatch samples and looked at its waveforms. R16 to R20
 come from a review of the three-trim plan, and R21 to R25 from a review of the changed plan as built. R26 and R27
 are faults that the first sign-off with the extracted core found, and a later trace by simulation named their causes.
-R28 to R32 come from a review of the plan's modes (mu-law decoding and power-down) and of the drawn macro, and R36
-from the sign-off run of the modes as built. Each is covered by a bench or test of the project, whose figures stand
-in the README's results table.
+R28 to R32 come from a review of the plan's modes (mu-law decoding and power-down) and of the drawn macro, and R33
+to R40 from a review of the modes as built. Each fixed finding is covered by a bench or test of the project, whose
+figures stand in the README's results table. R33 to R35 and R37 to R40 are open, have no test yet, and stand in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -271,6 +272,48 @@ in the README's results table.
      - The sign is W[7] in both laws, and mu-law inverts the other seven bits.
      - ``tests/test_mulaw.tcl`` (0x80 to +4015.5 units, 0x00 to -4015.5, 0xFF and 0x7F to 0, 0xFE to +1),
        tb/olidec_reg_tb.sv and the logic bench over every word in both laws, and row ``mulaw_function``.
+   * - R33
+     - Mu-law chord 0 decoded as k = 0.5 with the step code 2q + 33 and the 16.5-unit subtraction: over 20
+       mismatch samples the zero gap and the chord 0 to 1 boundary pass 0.5 step on 6 and 4 of them.
+     - The zero gap and the boundary fail on some dice.
+     - Open. The plan gives chord 0 the step code 2q with HALF, LEAD and SUB off, which is not built yet.
+     - None yet. Stretch rows mulaw_zero_gap_mismatch and boundary_dnl_mismatch come with the change, listed in
+       signoff/pending.
+   * - R34
+     - On waking, both outputs rise to 2.50 V for about 120 ns while the differential output moves 3.3 mV.
+     - A 0.85 V common-mode step into the next stage, which no row measures.
+     - Open.
+     - None yet. Row pd_cm_excursion comes with the fix, listed in signoff/pending.
+   * - R35
+     - pd_current is taken only after a cold supply ramp, with the chain never awake.
+     - A gap in the bench.
+     - Open.
+     - None yet. pd_current is to judge the current after a wake and a new power-down as well, listed in
+       signoff/pending.
+   * - R37
+     - Decoding the mu-law zero words through K1 with S = q lets the return mirror's split enter the gap as 64 d.
+     - Would widen the zero gap.
+     - The plan keeps chord 0 at k = 0.5 with S = 2q (R33), not built yet.
+     - None yet, as R33.
+   * - R38
+     - A subtraction within 0.5% sigma of K1 cannot be reached while K1 itself spreads 0.78%.
+     - An unreachable target.
+     - Open. The plan sets no mismatch target on the subtraction, and it and the half unit are to lie within 1.5%
+       of their ratios to K1 at every corner and crossing.
+     - None yet. The block bench prints half_unit_error_pct and subtract_error_pct today, against half the unit and
+       33/64 of the half unit, and stretch row boundary_dnl_mismatch comes with R33.
+   * - R39
+     - rtl/olidec_reg.sv writes HALF high on every clock, so once HALF is loaded with the word, 0xFF and 0x7F would
+       read 2 steps apart.
+     - mulaw_dnl and the zero gap, once chord 0's decode changes.
+     - Open, with R33's decode: HALF, LEAD and SUB are to be loaded with the word and HALF to reset to 1.
+     - None yet. The register's bench is to check every line three clocks after LOAD in both laws.
+   * - R40
+     - The plan said the outputs leave VOCM only after the common-mode loop has settled, while the output gates
+       open with EARLY.
+     - A plan that no run supports.
+     - Open, with R34.
+     - None yet, as R34.
    * - R36
      - A clean clone's .ci/run of version 865520b on 8 cores took 28.2 minutes and 160 CPU-minutes, against 30
        minutes and 150 CPU-minutes. The two DNL sweeps took 1210 and 1218 CPU-seconds with 3 us holds, and stab
