@@ -24,7 +24,7 @@ if {[llength $argv] == 3} {
     error "psrr: give no trim codes or three, as gain, offset and ratio"
 }
 set curves {}
-set worst [dict create 3k4 1e9 1m 1e9]
+set rejections [dict create 3k4 {} 1m {}]
 
 # Levels of the sweep
 # Half scale (chord 6 step 15) carries the specification's rows and the datasheet's curves.
@@ -58,10 +58,7 @@ foreach {level position} $levels {
             } else {
                 bench::figure psrr_${frequency}_${level}_${label}_db $rejection
             }
-            if {$rejection < [dict get $worst $frequency]} {
-                dict set worst $frequency $rejection
-                dict set worst ${frequency}_at "$level scale, $label sign"
-            }
+            dict set rejections $frequency "$level scale, $label sign" $rejection
         }
         if {$level ne "half"} {
             continue
@@ -83,8 +80,9 @@ foreach {level position} $levels {
 
 # Give the least rejection of every level and sign
 foreach frequency {3k4 1m} {
-    puts "psrr: least rejection at $frequency at [dict get $worst ${frequency}_at]"
-    bench::figure psrr_${frequency}_worst_db [dict get $worst $frequency]
+    lassign [bench::least [dict get $rejections $frequency]] least where
+    puts "psrr: least rejection at $frequency at $where"
+    bench::figure psrr_${frequency}_worst_db $least
 }
 
 # Write both signs' rejection at half scale for the datasheet's curves

@@ -144,3 +144,11 @@ case "a span of fifteen steps of chord 6 holds 1.6 us" {
 case "a mu-law sweep takes the mu-law levels" {
     bench::endpoint_slots [list [mulaw::encode 1 0 15] [mulaw::encode 1 1 0]] mulaw
 } {1.6e-6 1.2e-6}
+
+# Least reading
+case "the least of 35 and 39 dB is 35, in either order" {
+    list [bench::least {full 35.0 half 39.0}] [bench::least {half 39.0 full 35.0}]
+} {{35.0 full} {35.0 full}}
+case "a negative reading is less than a positive one" {bench::least {a 2.0 b -3.0}} {-3.0 b}
+case "no reading fails" {bench::least {}} {error: *no reading*}
+case "a garbled reading fails" {bench::least {a 2.0 b x}} {error: *not a number}

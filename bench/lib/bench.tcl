@@ -427,6 +427,25 @@ proc bench::endpoint_slots {words {law alaw}} {
     return $slots
 }
 
+# Give the least of a dict of readings and its key, as {value key}
+# An empty dict or a reading that is not a number stops the bench.
+proc bench::least {readings} {
+    if {[dict size $readings] == 0} {
+        error "bench: no reading to take the least of"
+    }
+    set least ""
+    dict for {key value} $readings {
+        if {![string is double -strict $value]} {
+            error "bench: reading '$value' of $key is not a number"
+        }
+        if {$least eq "" || $value < $least} {
+            set least $value
+            set where $key
+        }
+    }
+    return [list $least $where]
+}
+
 # Sort words by their ideal level
 # The two zero words of mu-law share a level, so ties go by sign, negative first.
 proc bench::by_level {words {law alaw}} {
