@@ -20,7 +20,7 @@ Every figure below comes from the clean-clone run of `.ci/run` (`make test`) of 
 | Row | Limit | Schematic core, worst | Extracted core, tt | Extracted core, worst |
 |---|---|---|---|---|
 | function_tt, function | 0 words off | 0 | 0 | 0 |
-| hbt_vce | at most 1.2 V | 0.915 V | 0.883 V | 0.924 V |
+| hbt_vce, over a supply ramp of 10 us and the short sequence | at most 1.2 V | 0.915 V | 0.883 V | 0.924 V |
 | endpoint_error | at most 1.0 of the limit | 0.402 | 0.161 | 0.227 |
 | dnl | at most 0.5 step | 0.113 | 0.094 | 0.147 |
 | dnl_hold_1us (own) | at most 0.15 step | | 0.094 | 0.147 |
@@ -65,7 +65,7 @@ The drawn core (doc/notes/layout.md) passes the kit's DRC with no error and matc
 
 | Pin | Direction | Level | Function |
 |---|---|---|---|
-| AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply |
+| AVDD, AVSS | supply | 3.0 to 3.6 V | analog supply, rising from 0 V to its level in no less than 10 us, because a faster ramp can put more than 1.2 V from collector to emitter on the quad's HBTs while their emitter node charges |
 | DVDD | supply | 1.2 V ±10% | logic supply of the register and the level-shifter inputs |
 | CLK, RST_N, LOAD | input | DVDD logic | register clock, asynchronous reset (to +1 unit, A-law word 0xD5 or mu-law word 0xFE), load strobe |
 | PCM[7:0] | input | DVDD logic | A-law or mu-law word as transmitted, taken on the rising CLK edge while LOAD is high |

@@ -50,6 +50,8 @@ The sign-off judges the macro at the three corners of the specification, whose e
 | MOS devices | ss | tt | ff |
 | Resistors, capacitors and HBTs | wcs | typical | bcs |
 
+AVDD must rise from 0 V to its level in no less than 10 us, the ramp of the bench behind the hbt_vce row. At power-up nothing holds the quad's cascode gate line back while the quad's emitter node and tail charge, so a faster ramp can put more than 1.2 V from collector to emitter on the quad's HBTs.
+
 Give IREF from a bandgap voltage across an rppd, copied to the pin from a source of at least 1 GOhm to AVDD. A lower source impedance lets AVDD ripple move the reference and so the gain. The benches load each output pin with 2 pF, the load that the macro is designed for, and they clock the register at 2.048 MHz, the flow's constraint for the register.
 
 ## Output levels
@@ -97,7 +99,7 @@ Each procedure stops with an error instead of returning a code when a reading is
 
 ## Power-down
 
-While PD is high, every mirror of the chain is cut and the outputs sit at VOCM, so the next stage sees no step. The register keeps its word and trim codes while DVDD stays on, and you may stop CLK. IREF still flows into the macro's input diode, so turn your reference off with the same signal. The macro's own AVDD current in power-down, without the IREF pin, and its wake-up time stand in the results table. After PD falls, the output comes back to the held word's level within the wake-up time, and a word loaded meanwhile takes effect as usual.
+While PD is high, every mirror of the chain is cut and the outputs sit at VOCM. The register keeps its word and trim codes while DVDD stays on, and you may stop CLK. IREF still flows into the macro's input diode, so turn your reference off with the same signal. The macro's own AVDD current in power-down, without the IREF pin, and its wake-up time stand in the results table. After PD falls, the differential output comes back to the held word's level within the wake-up time, and a word loaded meanwhile takes effect as usual. The outputs' common mode leaves VOCM briefly on waking, before the I/V converter's common-mode loop settles. No row measures that excursion yet, and it stands open as pd_common_mode in signoff/pending.
 
 ## Results
 
@@ -107,7 +109,7 @@ The table gives the figures of the clean-clone sign-off run of version ca748ef (
 |---|---|---|---|---|---|
 | function_tt, words off in the long sequence | at most 0 | 0 | 0 | tt alone | chain with the extracted core |
 | function, words off in the short sequence | at most 0 | 0 | 0 | every corner | chain with the extracted core |
-| hbt_vce, largest VCE of an npn13G2 | at most 1.2 V | 0.883 V | 0.924 V | slow_cold | chain with the extracted core |
+| hbt_vce, largest VCE of an npn13G2 over a supply ramp of 10 us and the short sequence | at most 1.2 V | 0.883 V | 0.924 V | slow_cold | chain with the extracted core |
 | endpoint_error, worst endpoint after trim | at most 1.0 of the limit | 0.161 | 0.227 | fast_hot | chain with the extracted core |
 | dnl, before trim | at most 0.5 step | 0.094 | 0.147 | slow_cold | chain with the extracted core |
 | dnl_hold_1us, the same sweep with every word held 1 us | at most 0.15 step | 0.094 | 0.147 | slow_cold | chain with the extracted core |
